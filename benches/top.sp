@@ -1,0 +1,37 @@
+* lilheap whole circuit: enable, calibration, start-up from 0 V and regulation
+.include $ROOT/design/lilheap.spice
+.include $ROOT/design/pump_core.spice
+.include $ROOT/benches/cal_fsm_cosim.spice
+
+* supply behind 2 ohm, ramped in 1 us
+Vsupply vdd_src 0 PWL(0 0 1u {vdd})
+Rsupply vdd_src vdd_pin 2
+
+* 10 MHz clock behind 50 ohm, 1 ns edges
+Vclock clk_src 0 PULSE(0 {vdd} 1.5u 1n 1n 49n 100n)
+Rclock clk_src clkin_pin 50
+
+* reference behind 1 kohm
+Vref vref_src 0 1.2
+Rref vref_src vref_pin 1k
+
+* reset released at 1.2 us, enable at 2 us
+Vreset rst_src 0 PWL(0 0 1.2u 0 1.202u {vdd})
+Rreset rst_src rstn_pin 1k
+Venable en_src 0 PWL(0 0 2u 0 2.002u {vdd})
+Renable en_src en_pin 1k
+
+* sensor load
+Iload vout 0 1u
+
+Xdut vdd_pin 0 clkin_pin vref_pin en_pin rstn_pin vout ready lilheap
+Cready ready 0 20f
+
+.ic v(vout)=0
+.option method=gear
+.control
+set num_threads=1
+tran 0.5n 58u uic
+write top.raw
+.endc
+.end

@@ -1,0 +1,160 @@
+"""Figures of the whole-circuit bench, read from its raw file after the run.
+
+signoff runs this after each run of benches/top.sp, in the run's folder
+(SIGNOFF_DIR), where the deck wrote top.raw beside run.sp.
+"""
+
+import os
+import sys
+
+import numpy as np
+
+import spice_raw
+import stress_scan
+
+# bench nodes (benches/top.sp)
+NODES = {
+    "vdd": "vdd_pin",
+    "en": "en_pin",
+    "vout": "vout",
+    "ready": "ready",
+    "pump_en": "xdut.pump_en",
+    "vddl": "xdut.vddl",
+    "supply": "i(vsupply)",
+}
+TARGET = 5.0
+BAND = 0.02
+WINDOW = 15e-6
+
+
+class FigureError(Exception):
+    pass
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which wave crosses level (linear interpolation)."""
+    above = wave >= level
+    if rising:
+        edges = np.nonzero(~above[:-1] & above[1:])[0]
+    else:
+        edges = np.nonzero(above[:-1] & ~above[1:])[0]
+    t0, t1 = time[edges], time[edges + 1]
+    v0, v1 = wave[edges], wave[edges + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def average(time, wave, start, stop):
+    keep = (time >= start) & (time <= stop)
+    if keep.sum() < 2:
+        raise FigureError("fewer than two points between %.3g and %.3g s" % (start, stop))
+    t, v = time[keep], wave[keep]
+    return float(np.sum(0.5 * (v[1:] + v[:-1]) * np.diff(t)) / (t[-1] - t[0]))
+
+
+def settle_time(time, wave, low, high):
+    """Earliest time after which wave stays inside [low, high] to the end."""
+    outside = np.nonzero((wave < low) | (wave > high))[0]
+    if len(outside) == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == len(time) - 1:
+        return None
+    return float(time[last + 1])
+
+
+def figures(signals):
+    """signals: dict of the NODES keys to (time, samples) pairs on one time base."""
+    time = signals["time"]
+    vdd = signals["vdd"]
+    supply_level = float(np.median(vdd[len(vdd) // 2:]))
+    half = 0.5 * supply_level
+    out = {}
+    notes = []
+    t_end = float(time[-1])
+
+    en_edges = crossings(time, signals["en"], half)
+    if len(en_edges) == 0:
+        raise FigureError("EN never rose")
+    t_en = float(en_edges[0])
+
+    pump_edges = crossings(time, signals["pump_en"], half)
+    ready_edges = crossings(time, signals["ready"], half)
+    ready_falls = crossings(time, signals["ready"], half, rising=False)
+    vout = signals["vout"]
+    low, high = TARGET * (1 - BAND), TARGET * (1 + BAND)
+
+    # regulation window, the last WINDOW of the run
+    start = t_end - WINDOW
+    out["vout_mean_v"] = average(time, vout, start, t_end)
+    keep = time >= start
+    out["ripple_mv"] = 1e3 * float(vout[keep].max() - vout[keep].min())
+    power = signals["vdd"] * -signals["supply"]
+    out["power_uw"] = 1e6 * average(time, power, start, t_end)
+
+    t_band = settle_time(time, vout, low, high)
+    ready_ok = len(ready_edges) > 0 and not np.any(ready_falls > ready_edges[0])
+    if len(ready_edges) and t_band is not None:
+        out["ready_us"] = 1e6 * (max(float(ready_edges[0]), t_band) - t_en)
+    else:
+        notes.append("ready_us not measured: READY never rose, or VOUT never settled within 2%")
+
+    regulates = (
+        len(pump_edges) > 0
+        and ready_ok
+        and t_band is not None
+        and t_band <= float(ready_edges[0]) + 1e-12
+        and t_end - float(ready_edges[0]) >= WINDOW
+    )
+    out["regulates"] = 1 if regulates else 0
+    if len(pump_edges) == 0:
+        notes.append("calibration never released the pump")
+    else:
+        out["calibration_us"] = 1e6 * (float(pump_edges[0]) - t_en)
+        reach = crossings(time, vout, TARGET)
+        reach = reach[reach > pump_edges[0]]
+        if len(reach):
+            out["ramp_us"] = 1e6 * (float(reach[0]) - float(pump_edges[0]))
+        else:
+            notes.append("ramp_us not measured: VOUT never reached 5.0 V")
+
+    settled = time >= min(1e-6, 0.5 * t_en)
+    drop = signals["vdd"][settled] - signals["vddl"][settled]
+    out["vddl_drop_min_mv"] = 1e3 * float(drop.min())
+    return out, notes
+
+
+def load(raw_path):
+    names, data = spice_raw.read(raw_path)
+    table = {name: index for index, name in enumerate(names)}
+    signals = {"time": data[0]}
+    for key, node in NODES.items():
+        label = node if node.startswith("i(") else "v(%s)" % node
+        index = table.get(label, table.get(node))
+        if index is None:
+            raise FigureError("%s is not in %s" % (label, raw_path))
+        signals[key] = data[index]
+    return signals
+
+
+def main():
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    raw_path = os.path.join(folder, "top.raw")
+    deck = os.path.join(folder, "run.sp")
+    signals = load(raw_path)
+    out, notes = figures(signals)
+    worst = stress_scan.scan(deck, raw_path)
+    for name in sorted(out):
+        print("%s = %.6g" % (name, out[name]))
+    for group, label in (("5v", "stress_5v_v"), ("1v8", "stress_1v8_v")):
+        volts, device, when = worst[group]
+        if device is None:
+            raise FigureError("no %s MOS found in the deck" % group)
+        print("%s = %.4f" % (label, volts))
+        print("worst %s device %s at %.4g s" % (group, device, when))
+    for note in notes:
+        print("note: " + note)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

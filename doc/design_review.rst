@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any design work, by reviewers who had only the
+requirements and the plan and who worked concrete cases through it by hand.
+A second reading of the plan added cases C1 to C3. Each finding below names
+its failing case, how much it matters, the fix that the circuit carries, and
+the bench or run that covers it. Figures are filled in from the runs named
+in the last column; where a run has not been made yet, the entry says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The output switch closed after S2 conducted, because pump_out and the
+       S2 gates hung on one phase. The stack top then rose to VOUT plus the
+       output PMOS's drain-to-well junction (about 5.7 V), above the 5.5 V
+       limit of the top D2.
+     - blocks stress_5v
+     - Separate OG/OGB and SW taps. S1 opens, then the output switch
+       closes, then S2 conducts, and the reverse at the end. Output PMOS at
+       least four times the W/L of the upper S2 devices.
+     - stress_5v row at every corner (top bench); top_peak_v of pump_open at
+       ff_hot
+   * - R2
+     - If the level shifter cannot open the switch before S1 closes, the
+       reverse channel takes back each transfer and start-up stalls near
+       2.2 V at ss_cold, so READY never rises.
+     - blocks function
+     - The shifter switches from VOUT = 1.4 V at ss_cold, and S1G's guard
+       time is set from its turn-off delay there.
+     - function and enable_to_ready rows at ss_cold (top bench, from
+       VOUT = 0)
+   * - R3
+     - The ramp budget left out C1, the loads and READY's trip point, giving
+       43 to 57 us against 40 us.
+     - blocks enable_to_ready
+     - C2 of about 1 pF and C1 of about 3 pF (about 400 kohm, 20 us), ramp
+       27 us plus 3.3 us of calibration.
+     - enable_to_ready row at ss_cold; ramp_us of the top bench
+   * - R4
+     - At ff_hot the 1.98 V supply equals the 1.8 V devices' limit, so any
+       bump above the rail fails the stress row.
+     - blocks stress_1v8
+     - Output stages on 5 V devices from VDD. Every 1.8 V device sits on the
+       local rail VDDL, at least 50 mV below VDD. Off-chip inputs enter
+       through clock_in, whose input stage is 5 V devices.
+     - stress_1v8 row at every corner; vddl_drop_min_mv of the top bench at
+       ff_hot
+   * - R5
+     - All S2 gates fell together, so the bottom C2 floated under a stack
+       held at VOUT and was driven below ground into the substrate.
+     - degrades margin
+     - Lower S2 devices turn on no later than the upper ones (see C1).
+     - c2_bottom_min_u1_v to _u3_v of pump_open; below -0.3 V is a listed
+       miss
+   * - R6
+     - 40 flops clocked at 10 MHz take about 19 uW and would eat the power
+       margin, hidden because the logic is outside the transistor run.
+     - degrades margin
+     - The state machine stops clocking its registers once READY is set,
+       and starts again on EN low or reset.
+     - not run yet: the flow's power report comes with the flow
+   * - R7
+     - res_xhigh_po at w = 0.35 um gives about 36 mV 3-sigma ratio error at
+       VOUT.
+     - minor
+     - w of at least 0.69 um, 25 equal segments.
+     - divider bench with fixed-seed mismatch samples
+   * - C1
+     - At ff_hot with each C2 at about 3.3 V, staggered bottom-up SW edges
+       lift TOP2 towards 8.7 V while S2 of unit 3 is still off. Top-down
+       order pulls C2 bottoms below ground instead.
+     - blocks stress_5v
+     - S2 devices of all units are switched together, ratioed so that the
+       lower ones conduct first. Every TOP and C2 bottom is held between
+       ground and 5.5 V at each corner, start-up included.
+     - stress_5v row (top bench); pump_open's C2 bottom minima
+   * - C2
+     - With the output PMOS well on VOUT, its drain-to-well junction
+       conducts during start-up before the channel does. In silicon that
+       junction is the emitter of a vertical PNP into the substrate, which
+       the MOS model credits to VOUT.
+     - blocks function in silicon
+     - The output PMOS well is switched to the higher of TOP and VOUT by a
+       cross-coupled 5 V PMOS pair.
+     - well_forward_max_v of pump_open
+   * - C3
+     - A pump that settles at only 5.0 V still reads above 5.4 V for about
+       36 us when the open-loop bench starts near 7.4 V, so a short run
+       passes a pump that misses the row.
+     - blocks open_loop_vout
+     - pump_open starts at 5.3 V, below the limit, so VOUT must rise past
+       5.4 V under load to pass.
+     - open_loop_vout row (pump_open at ss_cold)
