@@ -86,19 +86,20 @@ def parse(path):
     """Return (subckts, top) where each holds (ports, instances)."""
     subckts = {}
     top = []
-    current = None
+    stack = []
     for line in _logical_lines(path):
         tokens = line.split()
         word = tokens[0].lower()
         if word == ".subckt":
             ports = [t.lower() for t in tokens[2:] if "=" not in t and t.lower() != "params:"]
-            current = (tokens[1].lower(), ports, [])
+            stack.append((tokens[1].lower(), ports, []))
             continue
         if word == ".ends":
-            if current is None:
+            if not stack:
                 raise NetlistError(".ends without .subckt")
-            subckts[current[0]] = (current[1], current[2])
-            current = None
+            name, ports, body = stack.pop()
+            # nested definitions are taken as global, which holds while names are unique
+            subckts[name] = (ports, body)
             continue
         if word.startswith(".") or word[0] not in "xm":
             continue
@@ -106,9 +107,9 @@ def parse(path):
         if len(nodes) < 2:
             raise NetlistError("unparsed instance line: %s" % line)
         instance = (word, nodes[:-1], nodes[-1])
-        (current[2] if current else top).append(instance)
-    if current is not None:
-        raise NetlistError("subcircuit %s has no .ends" % current[0])
+        (stack[-1][2] if stack else top).append(instance)
+    if stack:
+        raise NetlistError("subcircuit %s has no .ends" % stack[-1][0])
     return subckts, top
 
 

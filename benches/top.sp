@@ -2,6 +2,7 @@
 .include $ROOT/design/lilheap.spice
 .include $ROOT/design/pump_core.spice
 .include $ROOT/benches/cal_fsm_cosim.spice
+.include $ROOT/build/save/top_save.spice
 
 * supply behind 2 ohm, ramped in 1 us
 Vsupply vdd_src 0 PWL(0 0 1u {vdd})
@@ -11,8 +12,8 @@ Rsupply vdd_src vdd_pin 2
 Vclock clk_src 0 PULSE(0 {vdd} 1.5u 1n 1n 49n 100n)
 Rclock clk_src clkin_pin 50
 
-* reference behind 1 kohm
-Vref vref_src 0 1.2
+* reference behind 1 kohm, rising with the supply as an on-chip reference would
+Vref vref_src 0 PWL(0 0 1u 1.2)
 Rref vref_src vref_pin 1k
 
 * reset released at 1.2 us, enable at 2 us
@@ -31,7 +32,7 @@ Cready ready 0 20f
 .option method=gear
 .control
 set num_threads=1
-tran 0.5n 58u uic
+tran 0.5n 58u 0 4n uic
 write top.raw
 .endc
 .end

@@ -21,6 +21,13 @@ NODES = {
     "pump_en": "xdut.pump_en",
     "vddl": "xdut.vddl",
     "supply": "i(vsupply)",
+    "og": "xdut.og",
+    "gate": "xdut.xcore.xout.gate",
+    "top": "xdut.xcore.top3",
+    "well": "xdut.xcore.xout.well",
+    "bottom1": "xdut.xcore.xu1.b",
+    "bottom2": "xdut.xcore.xu2.b",
+    "bottom3": "xdut.xcore.xu3.b",
 }
 TARGET = 5.0
 BAND = 0.02
@@ -60,6 +67,28 @@ def settle_time(time, wave, low, high):
     if last == len(time) - 1:
         return None
     return float(time[last + 1])
+
+
+def switch_open_vout(time, og, gate, vout, level, after, margin=0.3, wait=20e-9):
+    """VOUT at the first OG fall from which on every fall opens the output switch.
+
+    The switch counts as open once its gate has come within margin of VOUT,
+    no later than wait after OG fell. Returns None if the last fall fails.
+    """
+    falls = crossings(time, og, level, rising=False)
+    falls = falls[falls > after]
+    if len(falls) == 0:
+        return None
+    opened = []
+    for start in falls:
+        keep = (time >= start) & (time <= start + wait)
+        opened.append(bool(np.any(gate[keep] >= vout[keep] - margin)))
+    if not opened[-1]:
+        return None
+    first = len(opened) - 1
+    while first > 0 and opened[first - 1]:
+        first -= 1
+    return float(np.interp(falls[first], time, vout))
 
 
 def figures(signals):
@@ -116,6 +145,20 @@ def figures(signals):
             out["ramp_us"] = 1e6 * (float(reach[0]) - float(pump_edges[0]))
         else:
             notes.append("ramp_us not measured: VOUT never reached 5.0 V")
+
+    if len(pump_edges):
+        opened = switch_open_vout(
+            time, signals["og"], signals["gate"], vout, half, float(pump_edges[0])
+        )
+        if opened is None:
+            notes.append("switch_open_vout_v not measured: the output switch did not open at the last transfer")
+        else:
+            out["switch_open_vout_v"] = opened
+    out["well_forward_max_v"] = float(
+        (np.maximum(signals["top"], vout) - signals["well"]).max()
+    )
+    for unit in (1, 2, 3):
+        out["c2_bottom_min_u%d_v" % unit] = float(signals["bottom%d" % unit].min())
 
     settled = time >= min(1e-6, 0.5 * t_en)
     drop = signals["vdd"][settled] - signals["vddl"][settled]

@@ -19,9 +19,16 @@ def record(ready_at=20e-6, vout_ripple=0.04, escape=None, current=10e-6, end=40e
         vout = np.where((time > escape) & (time < escape + 50e-9), 5.2, vout)
     vddl = vdd - 0.08 + 0.01 * np.sin(time / 1e-7)
     supply = np.full_like(time, -current)
+    # a transfer every 100 ns; the switch gate follows VOUT once it is above 1.2 V
+    og = np.where((time % 100e-9) > 60e-9, 1.8, 0.0) * (time > 4e-6)
+    gate = np.where(og > 0.9, 0.0, np.where(vout > 1.2, vout, 0.0))
+    top = vout + 0.2 * (og > 0.9)
+    well = np.maximum(top, vout) - 0.05
+    bottom = np.where(og > 0.9, -0.1, 0.0)
     return {
         "time": time, "vdd": vdd, "en": en, "vout": vout, "ready": ready,
-        "pump_en": pump_en, "vddl": vddl, "supply": supply,
+        "pump_en": pump_en, "vddl": vddl, "supply": supply, "og": og, "gate": gate,
+        "top": top, "well": well, "bottom1": bottom, "bottom2": 2 * bottom, "bottom3": bottom,
     }
 
 
@@ -34,6 +41,27 @@ def test_known_answers():
     assert out["power_uw"] == pytest.approx(18.0, rel=1e-3)
     assert out["calibration_us"] == pytest.approx(3.0, abs=0.01)
     assert out["vddl_drop_min_mv"] == pytest.approx(70.0, abs=0.5)
+    assert out["switch_open_vout_v"] == pytest.approx(1.2, abs=0.05)
+    assert out["well_forward_max_v"] == pytest.approx(0.05, abs=1e-6)
+    assert out["c2_bottom_min_u2_v"] == pytest.approx(-0.2)
+    assert out["c2_bottom_min_u1_v"] == pytest.approx(-0.1)
+
+
+def test_switch_open_needs_every_later_transfer():
+    time = np.arange(0, 1e-6, 1e-9)
+    og = np.where((time % 100e-9) > 60e-9, 1.8, 0.0)
+    vout = np.linspace(0, 2.0, len(time))
+    # the switch opens at the third fall, misses the fourth, then opens on
+    gate = np.zeros_like(time)
+    falls = [100e-9 * k for k in range(1, 10)]
+    for index, start in enumerate(falls):
+        if index in (2, 4, 5, 6, 7, 8):
+            keep = (time >= start) & (time < start + 60e-9)
+            gate[keep] = vout[keep]
+    opened = top_figures.switch_open_vout(time, og, gate, vout, 0.9, 0.0)
+    assert opened == pytest.approx(np.interp(falls[4], time, vout), abs=0.01)
+    gate[(time >= falls[-1])] = 0.0
+    assert top_figures.switch_open_vout(time, og, gate, vout, 0.9, 0.0) is None
 
 
 def test_ripple_scales():

@@ -1,0 +1,77 @@
+# lilheap build and tests
+
+BUILD    := build
+COSIM    := $(BUILD)/cosim
+RTL_TEST := $(BUILD)/rtl_test
+
+NGSPICE  ?= ngspice
+VLNGGEN  ?= $(abspath $(dir $(shell command -v $(NGSPICE)))../share/ngspice/scripts/vlnggen)
+IVERILOG ?= iverilog
+VVP      ?= vvp
+
+RTL_SOURCES   := rtl/cal_fsm.sv
+COSIM_SOURCES := $(RTL_SOURCES) rtl/cal_fsm_cosim.sv
+TEST_SOURCES  := tests/rtl/cal_fsm_tb.sv
+
+.PHONY: all cosim saves test test-python test-rtl clean
+
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SAVES   := $(BUILD)/save/top_save.spice
+SAVED   := vdd_pin en_pin vout ready xdut.pump_en xdut.vddl 'i(vsupply)'
+
+all: cosim saves $(RTL_TEST)/cal_fsm_tb.vvp
+
+saves: $(SAVES)
+
+# the whole-circuit bench saves its MOS nets only (benches/save_list.py)
+$(BUILD)/save/top_save.spice: benches/top.sp benches/cal_fsm_cosim.spice $(wildcard design/*.spice) benches/save_list.py benches/stress_scan.py
+	python3 benches/save_list.py benches/top.sp $@ $(SAVED)
+
+cosim: $(COSIM)/cal_fsm_cosim.so
+
+# vlnggen names its output after the first argument ending in .v, so with
+# SystemVerilog sources it writes ".so" and we rename it. It also exits with
+# status 0 when Verilator fails, hence the test for the library.
+$(COSIM)/cal_fsm_cosim.so: $(COSIM_SOURCES)
+	@test -f "$(VLNGGEN)" || { echo "vlnggen not found, set VLNGGEN"; exit 1; }
+	rm -rf $(COSIM)/work
+	mkdir -p $(COSIM)/work
+	cd $(COSIM)/work && $(NGSPICE) -b $(VLNGGEN) -- --top-module cal_fsm_cosim \
+		$(abspath $(COSIM_SOURCES)) > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -f $(COSIM)/work/.so || { cat $(COSIM)/work/vlnggen.log; echo "vlnggen built no library"; exit 1; }
+	mv $(COSIM)/work/.so $@
+
+$(RTL_TEST)/cal_fsm_tb.vvp: $(RTL_SOURCES) $(TEST_SOURCES)
+	mkdir -p $(RTL_TEST)
+	$(IVERILOG) -g2012 -Wall -o $@ $(RTL_SOURCES) $(TEST_SOURCES)
+
+test-rtl: $(RTL_TEST)/cal_fsm_tb.vvp
+	$(VVP) -N $<
+
+test-python:
+	python3 -m pytest -q tests
+
+# sign-off starts first, because its slow-corner runs are the longest
+test: all
+	@mkdir -p $(BUILD)/logs
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config > $(BUILD)/logs/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	$(MAKE) -s test-python > $(BUILD)/logs/python.log 2>&1; python=$$?; \
+	$(MAKE) -s test-rtl > $(BUILD)/logs/rtl.log 2>&1; rtl=$$?; \
+	cat $(BUILD)/logs/python.log; tail -n 3 $(BUILD)/logs/rtl.log; \
+	passed=0; failed=0; \
+	for result in $$python $$rtl; do \
+	    if [ $$result -eq 0 ]; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	done; \
+	for pid in $$pids; do \
+	    if wait $$pid; then passed=$$((passed + 1)); else failed=$$((failed + 1)); fi; \
+	done; \
+	for config in $(CONFIGS); do cat $(BUILD)/logs/$$(basename $$config .toml).signoff.log; done; \
+	echo "pending items (signoff/pending):"; cat signoff/pending; \
+	echo "suites: $$passed passed, $$failed failed"; \
+	[ $$failed -eq 0 ]
+
+clean:
+	rm -rf $(COSIM) $(RTL_TEST) $(BUILD)/save $(BUILD)/logs

@@ -1,0 +1,87 @@
+pump_startup: pump and driver ramp VOUT from 0 V into 50 pF and 1.25 uA
+.option num_threads=1 method=gear
+.include $ROOT/design/pump_core.spice
+.param vddl={vdd-0.08}
+
+* supplies
+* VDDL comes from a second source 80 mV under VDD in place of local_rail
+vdd vdd 0 {vdd}
+vddl vddl 0 {vddl}
+
+* clock, and GO held high from the start
+vclk clksrc 0 pulse(0 {vddl} 0 1n 1n 49n 100n)
+rclk clksrc clk 100
+vgo gosrc 0 {vddl}
+rgo gosrc go 1k
+
+xdrv vdd vddl 0 clk go ph s1g sw1 sw2 sw3 og ogb pump_driver
+xcore vdd 0 ph s1g sw1 sw2 sw3 og ogb vout pump_core
+
+* 50 pF reservoir, sensor and divider load
+xres vout 0 reservoir
+iload vout 0 1.25u
+
+.ic v(vout)=0
+
+.control
+set num_threads=1
+save v(vdd) v(vout) v(og) v(s1g) v(xcore.top1) v(xcore.top2) v(xcore.top3)
++ v(xcore.xu1.b) v(xcore.xu2.b) v(xcore.xu3.b) v(xcore.xout.gate) v(xcore.xout.well)
+tran 0.5n 36u 0 0.5n
+let index = vector(length(time))
+let big = 1e12
+
+* first sample at or above 5.0 V, and the stress window up to it
+let reached = v(vout) ge 5.0
+let at_five = vecmin(index + big*(1 - reached))
+if at_five ge length(time)
+  echo "error: VOUT never reached 5.0 V"
+  quit 1
+end
+let ramp_us = time[at_five]*1e6
+let inside = index le at_five
+
+* largest TOP and lowest C2 bottom up to 5.0 V
+let top_max_v = vecmax(v(xcore.top1)*inside)
+let peak = vecmax(v(xcore.top2)*inside)
+if peak gt top_max_v
+  let top_max_v = peak
+end
+let peak = vecmax(v(xcore.top3)*inside)
+if peak gt top_max_v
+  let top_max_v = peak
+end
+let c2_bottom_min_v = vecmin(v(xcore.xu1.b)*inside)
+let low = vecmin(v(xcore.xu2.b)*inside)
+if low lt c2_bottom_min_v
+  let c2_bottom_min_v = low
+end
+let low = vecmin(v(xcore.xu3.b)*inside)
+if low lt c2_bottom_min_v
+  let c2_bottom_min_v = low
+end
+
+* output well junctions up to 5.0 V
+let well_forward_max_v = vecmax((v(xcore.top3) - v(xcore.xout.well))*inside)
+let forward = vecmax((v(vout) - v(xcore.xout.well))*inside)
+if forward gt well_forward_max_v
+  let well_forward_max_v = forward
+end
+
+* first idle sample, OG low and S1 closed, with the output gate within
+* 0.2 V of VOUT while VOUT is above 0.3 V: the switch is then held open
+let open = (v(og) lt 0.2) * (v(s1g) gt 0.8*v(vdd)) * (v(vout) gt 0.3) * ((v(vout) - v(xcore.xout.gate)) lt 0.2)
+let first_open = vecmin(index + big*(1 - open))
+if first_open ge length(time)
+  echo "error: the output switch never opened"
+  quit 1
+end
+let switch_open_vout_v = v(vout)[first_open]
+
+echo "ramp_us = $&ramp_us"
+echo "switch_open_vout_v = $&switch_open_vout_v"
+echo "top_max_v = $&top_max_v"
+echo "c2_bottom_min_v = $&c2_bottom_min_v"
+echo "well_forward_max_v = $&well_forward_max_v"
+.endc
+.end
