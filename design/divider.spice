@@ -37,11 +37,13 @@ XRL6  nl5  VSS  VSS sky130_fd_pr__res_xhigh_po w=0.69 l=304
 * Both capacitors are built from one 7.2 um x 7.2 um MIM unit (about 108 fF).
 * The upper leg has 7 units and a 4 um trim unit, where the string ratio
 * would ask for 6, because the resistors' own substrate capacitance draws
-* charge from TAP and makes it lag VOUT. The lower side has 14 units and a
-* 3 um trim unit, because cal_mux hangs a further 0.5 pF hold capacitor on
-* the tap through its on gate. Both trims were set on the start-up ramp of
-* the whole circuit, so that the tap error (VOUT-referred) stays within
-* about 20 mV at tt, ss_cold and ff_hot.
+* charge from TAP and makes it lag VOUT during a ramp. The lower side has
+* 17 units and a 3 um trim unit. Together with the 0.5 pF hold capacitor
+* that cal_mux hangs on the tap, the lower side balances that lag against
+* the 0.6 pC that the hold capacitor dumps on the tap when CAL falls at a
+* cold start. The count was set on the start-up ramp of the whole circuit,
+* so that the tap error (VOUT-referred) stays within about 40 mV when VOUT
+* first reaches 5 V at tt, ss_cold and ff_hot.
 XCU1  VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 XCU2  VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 XCU3  VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
@@ -64,7 +66,10 @@ XCL11 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 XCL12 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 XCL13 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
 XCL14 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
-XCL15 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCL15 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XCL16 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XCL17 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=7.2 l=7.2
+XCL18 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 
 * estimated wire load
 Cwire_vout VOUT VSS 5f

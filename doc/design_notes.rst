@@ -59,6 +59,48 @@ Output well held the transfer peak
    start-up transfer. The leak was taken out again, since that junction is
    the emitter of a substrate PNP. The stress is still open.
 
+Comparator and rail
+-------------------
+
+Trim decode moved the offset with TRIM6
+   NAND decoders drove the trim control lines, and the number of PMOS
+   pulling up changed with TRIM6. The drain swing bounced the lines by a
+   different amount on each side and moved the trip point by 8 mV between
+   codes +0 and -0. Every control line is now driven by an inverter (NOR
+   select, then inverter).
+
+SR latch hysteresis
+   A NAND SR latch hung directly on the StrongARM outputs loaded them
+   differently after each decision. That gave several millivolts of
+   hysteresis, and at ff_hot the trip point would not bisect. An inverter
+   now buffers each output, both are low during precharge, and they feed a
+   NOR SR latch.
+
+Kickback through the selected source
+   The trip point moved by about 1.5 mV between CAL high and CAL low,
+   because the kickback flowed through whichever source the mux selected.
+   cal_mux now holds INP and INN with 0.5 pF of MIM each (100 fF was not
+   enough). Note that INP then dumps about 0.6 pC onto the tap when CAL
+   falls, and that the divider's lower capacitor was reduced to allow for
+   the hold capacitor.
+
+Binary weights compress
+   The weight of a trim unit falls as the total switched capacitance grows,
+   so the steps at large codes are smaller and a few went backwards while
+   sizing. The array is sized from the measured range and step, with the
+   minimum 0.42 um x 0.15 um varactor as its unit.
+
+No VDDL drop before the clock starts
+   Before the clock runs the domain draws only leakage, so VDDL sat at VDD.
+   A bleed of three stacked diode-connected NMOS now draws 4.8 uA at ff_hot
+   and almost nothing at ss_cold.
+
+Command benches and the ngspice start-up file
+   Without the start-up settings that signoff gives its own runs
+   (ngbehavior=hsa), ngspice reports fatal BSIM parameters for the
+   multi-finger devices. The command benches start ngspice with signoff's
+   start-up folder.
+
 Divider and loop
 ----------------
 

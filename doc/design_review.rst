@@ -57,7 +57,10 @@ in the last column; where a run has not been made yet, the entry says so.
      - All S2 gates fell together, so the bottom C2 floated under a stack
        held at VOUT and was driven below ground into the substrate.
      - degrades margin
-     - Lower S2 devices turn on no later than the upper ones (see C1).
+     - The SW taps rise together, and M6 of unit 1 is eight times wider
+       with a stronger SW1 stage, so the bottom unit conducts first. A small
+       MIM from SW to each C2 bottom cancels the kick of the S2 gate
+       overlap.
      - c2_bottom_min_u1_v to _u3_v of pump_open; below -0.3 V is a listed
        miss
    * - R6
@@ -78,9 +81,9 @@ in the last column; where a run has not been made yet, the entry says so.
        lift TOP2 towards 8.7 V while S2 of unit 3 is still off. Top-down
        order pulls C2 bottoms below ground instead.
      - blocks stress_5v
-     - S2 devices of all units are switched together, ratioed so that the
-       lower ones conduct first. Every TOP and C2 bottom is held between
-       ground and 5.5 V at each corner, start-up included.
+     - All three S2 devices conduct together, and their widths are ratioed
+       so that unit 1 takes about a fifth and units 1 and 2 about 60% of the
+       chain resistance. No TOP then overshoots and the bottom unit leads.
      - stress_5v row (top bench); pump_open's C2 bottom minima
    * - C2
      - With the output PMOS well on VOUT, its drain-to-well junction
