@@ -28,6 +28,9 @@ def combined(bench, folder):
         out = []
         for line in open(path, encoding="latin-1").read().splitlines():
             match = re.match(r"(?i)^\.include\s+\$ROOT/(\S+)", line.strip())
+            if match and match.group(1).startswith("build/"):
+                # generated files, such as the save list being written
+                continue
             if match:
                 out.extend(inline(os.path.join(ROOT, match.group(1))))
             elif line.strip().lower() != ".end":
