@@ -111,11 +111,18 @@ Divider sag after a step
    tap. The upper capacitor was raised to 7 units.
 
 Overshoot at READY
-   With 7 units the tap still lagged VOUT by about 90 mV (VOUT-referred)
-   during the start-up ramp, so VOUT passed 5.1 V before the comparator saw
-   the threshold, and the whole-circuit run at tt failed its regulation band
-   after READY. A 4 um trim unit across the upper leg, set from a ramp of
-   0.25 V/us at each corner, keeps the lag within about 30 mV.
+   With 7 upper units the tap still lagged VOUT by about 130 mV
+   (VOUT-referred) during the start-up ramp, so VOUT passed 5.1 V before the
+   comparator saw the threshold, and the whole-circuit run at tt failed its
+   regulation band after READY. Part of the lag came from the 0.5 pF hold
+   capacitor in cal_mux, which adds to the lower side. Cutting the lower
+   side to 14 units turned the error the other way (+250 mV), because at a
+   cold start the hold capacitor also dumps 0.6 pC on the tap when CAL
+   falls, and that charge leaves through the string with a 12 us time
+   constant. The lower side is now 17 units and a 3 um trim unit, with a
+   4 um trim unit on the upper side. On the start-up ramp the tap error when
+   VOUT first reaches 5 V is then +15 mV at tt, +41 mV at ff_hot and -10 mV
+   at ss_cold (divider alone, driven with the ramp of the whole circuit).
 
 Tap charged at power-up
    With VREF present at full value while VDD ramped, the input mux passed
@@ -125,6 +132,16 @@ Tap charged at power-up
 
 Logic and tools
 ---------------
+
+1.8 V devices past the local rail
+   The whole-circuit run puts 2.07 V on 1.8 V devices at tt and 2.18 V at
+   ff_hot. The cause is Miller feedthrough onto lightly loaded nodes: the
+   middle nodes of series PMOS stacks (the NOR latch and trim select gates in
+   the comparator, the driver's AND gates) are kicked up to 0.28 V above
+   VDDL, and weakly driven delay-chain nodes in the driver (GE1, GE2, the
+   decision latch keeper) 0.3 V below ground. This is not mended yet and the
+   stress_1v8 row stays open.
+
 
 Unloaded buffer outputs
    The kit buffers in front of the d_cosim bridges drove nothing, and their
