@@ -70,6 +70,16 @@ def sar_search(decide):
 
 # trip point
 
+def _narrow(decide, low, high, resolution):
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if decide(middle):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
 def bisect_trip(decide, low, high, resolution):
     """Input difference at which CMP toggles from 0 to 1, found by bisection.
 
@@ -83,13 +93,7 @@ def bisect_trip(decide, low, high, resolution):
         raise MeasurementError(f"CMP is already 1 at {low:.6g}, below the bracket")
     if decide(high) != 1:
         raise MeasurementError(f"CMP is still 0 at {high:.6g}, above the bracket")
-    while high - low > resolution:
-        middle = 0.5 * (low + high)
-        if decide(middle):
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+    return _narrow(decide, low, high, resolution)
 
 
 def find_trip(decide, guess, span, limit, resolution):
@@ -106,13 +110,7 @@ def find_trip(decide, guess, span, limit, resolution):
             high += 2 * (high - low)
         if low < -limit or high > limit:
             raise MeasurementError(f"no trip point between {-limit:.6g} and {limit:.6g}")
-    while high - low > resolution:
-        middle = 0.5 * (low + high)
-        if decide(middle):
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+    return _narrow(decide, low, high, resolution)
 
 
 # trim scan

@@ -5,8 +5,9 @@ The plan was reviewed before any design work, by reviewers who had only the
 requirements and the plan and who worked concrete cases through it by hand.
 A second reading of the plan added cases C1 to C3. Each finding below names
 its failing case, how much it matters, the fix that the circuit carries, and
-the bench or run that covers it. Figures are filled in from the runs named
-in the last column; where a run has not been made yet, the entry says so.
+the bench or run that covers it. Figures are from the schematic, in the
+sign-off run of the first complete circuit; where a run has not been made
+yet, the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -26,8 +27,8 @@ in the last column; where a run has not been made yet, the entry says so.
      - Separate OG/OGB and SW taps. S1 opens, then the output switch
        closes, then S2 conducts, and the reverse at the end. Output PMOS at
        least four times the W/L of the upper S2 devices.
-     - stress_5v row at every corner (top bench); top_peak_v of pump_open at
-       ff_hot
+     - stress_5v row at every corner (top bench), 5.516 V at ss_cold and
+       still open; stack_top_peak row (pump_open at ff_hot), 5.421 V, met
    * - R2
      - If the level shifter cannot open the switch before S1 closes, the
        reverse channel takes back each transfer and start-up stalls near
@@ -35,15 +36,17 @@ in the last column; where a run has not been made yet, the entry says so.
      - blocks function
      - The shifter switches from VOUT = 1.4 V at ss_cold, and S1G's guard
        time is set from its turn-off delay there.
-     - function and enable_to_ready rows at ss_cold (top bench, from
-       VOUT = 0)
+     - function and enable_to_ready rows (top bench, from VOUT = 0); the
+       switch first opens reliably at VOUT = 1.34 V at ss_cold, and
+       READY comes 37.2 us after EN there
    * - R3
      - The ramp budget left out C1, the loads and READY's trip point, giving
        43 to 57 us against 40 us.
      - blocks enable_to_ready
      - C2 of about 1 pF and C1 of about 3 pF (about 400 kohm, 20 us), ramp
        27 us plus 3.3 us of calibration.
-     - enable_to_ready row at ss_cold; ramp_us of the top bench
+     - enable_to_ready row; ramp_us of the top bench is 32.5 us at ss_cold,
+       17.3 us at tt
    * - R4
      - At ff_hot the 1.98 V supply equals the 1.8 V devices' limit, so any
        bump above the rail fails the stress row.
@@ -51,8 +54,8 @@ in the last column; where a run has not been made yet, the entry says so.
      - Output stages on 5 V devices from VDD. Every 1.8 V device sits on the
        local rail VDDL, at least 50 mV below VDD. Off-chip inputs enter
        through clock_in, whose input stage is 5 V devices.
-     - stress_1v8 row at every corner; vddl_drop_min_mv of the top bench at
-       ff_hot
+     - stress_1v8 row at every corner, 2.183 V at ff_hot and still open
+       (see the design notes); VDDL sits at least 75 mV below VDD at ff_hot
    * - R5
      - All S2 gates fell together, so the bottom C2 floated under a stack
        held at VOUT and was driven below ground into the substrate.
@@ -61,8 +64,8 @@ in the last column; where a run has not been made yet, the entry says so.
        with a stronger SW1 stage, so the bottom unit conducts first. A small
        MIM from SW to each C2 bottom cancels the kick of the S2 gate
        overlap.
-     - c2_bottom_min_u1_v to _u3_v of pump_open; below -0.3 V is a listed
-       miss
+     - c2_bottom_u1 to _u3 rows (top bench); unit 3 reaches -0.393 V at
+       ff_hot during start-up, a listed miss
    * - R6
      - 40 flops clocked at 10 MHz take about 19 uW and would eat the power
        margin, hidden because the logic is outside the transistor run.
@@ -75,7 +78,9 @@ in the last column; where a run has not been made yet, the entry says so.
        VOUT.
      - minor
      - w of at least 0.69 um, 25 equal segments.
-     - divider bench with fixed-seed mismatch samples
+     - divider bench (benches/divider.sp, not in the sign-off run) with 30
+       fixed-seed mismatch samples at tt: 3-sigma ratio error 13.4 mV at
+       VOUT
    * - C1
      - At ff_hot with each C2 at about 3.3 V, staggered bottom-up SW edges
        lift TOP2 towards 8.7 V while S2 of unit 3 is still off. Top-down
@@ -84,7 +89,8 @@ in the last column; where a run has not been made yet, the entry says so.
      - All three S2 devices conduct together, and their widths are ratioed
        so that unit 1 takes about a fifth and units 1 and 2 about 60% of the
        chain resistance. No TOP then overshoots and the bottom unit leads.
-     - stress_5v row (top bench); pump_open's C2 bottom minima
+     - stress_5v and c2_bottom rows (top bench); the inner stack nodes are
+       not the worst 5 V pairs at any corner
    * - C2
      - With the output PMOS well on VOUT, its drain-to-well junction
        conducts during start-up before the channel does. In silicon that
@@ -93,7 +99,8 @@ in the last column; where a run has not been made yet, the entry says so.
      - blocks function in silicon
      - The output PMOS well is switched to the higher of TOP and VOUT by a
        cross-coupled 5 V PMOS pair.
-     - well_forward_max_v of pump_open
+     - output_well_forward row (top bench); 0.42 to 0.62 V during start-up,
+       a listed miss
    * - C3
      - A pump that settles at only 5.0 V still reads above 5.4 V for about
        36 us when the open-loop bench starts near 7.4 V, so a short run
@@ -101,4 +108,4 @@ in the last column; where a run has not been made yet, the entry says so.
      - blocks open_loop_vout
      - pump_open starts at 5.3 V, below the limit, so VOUT must rise past
        5.4 V under load to pass.
-     - open_loop_vout row (pump_open at ss_cold)
+     - open_loop_vout row (pump_open at ss_cold), 5.563 V, met

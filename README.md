@@ -16,7 +16,30 @@ A switched Cockcroft-Walton pump of three doubler units charges a 50 pF MIM rese
  VDD ─► local_rail ─► VDDL (every 1.8 V device)
 ```
 
-RESULTS_TABLE
+## Results
+
+Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads), in the `signoff run` of `.ci/run` on the commit that added the save-list fix, at the corner given. No layout exists yet, so no figure comes from an extracted layout, and no model exists yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Calibrates, starts from 0 V and regulates | 1 | 1 | 1 | 1 | met |
+| VOUT mean in regulation (V) | 4.90 to 5.10 | 4.993 | 5.010 | 4.991 | met |
+| Ripple, peak to peak (mV) | 80 max | 28.6 | 35.8 | 33.7 | met |
+| Enable to ready (us) | 40 max | 20.7 | 37.2 | 16.2 | met |
+| Supply power, regulated (uW) | 55 max | 40.5 | | | met |
+| Open-loop VOUT at 1.25 uA (V) | 5.4 min | | 5.563 | | met |
+| Largest pair on a 5 V MOS (V) | 5.5 max | 5.478 | 5.516 | 5.443 | missed at ss_cold |
+| Largest pair on a 1.8 V MOS (V) | 1.98 max | 2.073 | 1.919 | 2.183 | missed at tt and ff_hot |
+| Comparator offset after trim, 10 samples (mV) | 2 max | worst 1.31 over all corners | | | met |
+| Comparator offset before trim, 10 samples (mV) | stretch | 0.06 to 5.50 over all corners | | | printed |
+| Trim range, smaller direction (mV) | 40 min | | 48.4 (worst) | 67.8 (best) | met |
+| Largest trim step (mV) | 2 max | 1.31 (best) | | 1.57 (worst) | met |
+| Lowest C2 bottom, unit 3 (V) | -0.3 min | -0.215 | -0.099 | -0.393 | missed at ff_hot |
+| Output well forward voltage (V) | 0.4 max | 0.491 | 0.618 | 0.421 | missed |
+| Stack top, first transfer after a 2 us skip (V) | 5.5 max | | | 5.421 | met |
+| Model rows, logic bench and flow | | | | | not built yet |
+
+The whole-circuit bench also prints the review figures. The ramp from PUMP_EN to 5.0 V takes 17.3 us at tt, 32.5 us at ss_cold and 13.0 us at ff_hot. The output switch first opens reliably at VOUT = 1.23, 1.34 and 1.06 V. VDDL sits at least 75 mV below VDD at ff_hot. Calibration takes 3.45 us. Every unmet row is listed with its reason in signoff/pending.
 
 ## Blocks
 
@@ -39,7 +62,7 @@ Circuits are hand-written SPICE in design/, one block a file. Benches are plain 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45, Verilator, Icarus Verilog and the sky130A PDK under PDK_ROOT. signoff runs every bench at the typical, slow and fast corners and holds each figure to its limit in signoff/lilheap.limits.toml. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, which is the state of this first cut.
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Python 3 with NumPy and pytest (which `.ci/run` installs when missing), and the sky130A PDK under PDK_ROOT. signoff runs every bench at the typical, slow and fast corners and holds each figure to its limit in signoff/lilheap.limits.toml. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, which is the state of this first cut.
 
 ## Running
 
