@@ -18,7 +18,7 @@ A switched Cockcroft-Walton pump of three doubler units charges a 50 pF MIM rese
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads), in the `signoff run` of `.ci/run` on the commit that added the save-list fix, at the corner given. No layout exists yet, so no figure comes from an extracted layout, and no model exists yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads), in the `signoff run` that `.ci/run` makes on a clean clone, at the corner given. No layout exists yet, so no figure comes from an extracted layout, and no model exists yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
