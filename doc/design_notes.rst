@@ -122,7 +122,10 @@ Overshoot at READY
    constant. The lower side is now 17 units and a 3 um trim unit, with a
    4 um trim unit on the upper side. On the start-up ramp the tap error when
    VOUT first reaches 5 V is then +15 mV at tt, +41 mV at ff_hot and -10 mV
-   at ss_cold (divider alone, driven with the ramp of the whole circuit).
+   at ss_cold. These come from scratch runs of the divider and the mux hold
+   capacitor alone (schematic), driven with the VOUT ramp recorded in the
+   whole-circuit run at tt and stretched for the other corners. The scratch
+   deck is not committed.
 
 Tap charged at power-up
    With VREF present at full value while VDD ramped, the input mux passed

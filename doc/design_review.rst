@@ -79,8 +79,9 @@ yet, the entry says so.
      - minor
      - w of at least 0.69 um, 25 equal segments.
      - divider bench (benches/divider.sp, not in the sign-off run) with 30
-       fixed-seed mismatch samples at tt: 3-sigma ratio error 13.4 mV at
-       VOUT
+       fixed-seed mismatch samples at tt, run by hand on the schematic with
+       the earlier speed-up pair (19 lower units): 3-sigma ratio error
+       13.4 mV at VOUT. It has not been rerun on the present pair.
    * - C1
      - At ff_hot with each C2 at about 3.3 V, staggered bottom-up SW edges
        lift TOP2 towards 8.7 V while S2 of unit 3 is still off. Top-down
