@@ -13,7 +13,7 @@ RTL_SOURCES   := rtl/cal_fsm.sv
 COSIM_SOURCES := $(RTL_SOURCES) rtl/cal_fsm_cosim.sv
 TEST_SOURCES  := tests/rtl/cal_fsm_tb.sv
 
-.PHONY: all cosim saves test test-python test-rtl clean
+.PHONY: all cosim saves test test-python test-rtl crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SAVES   := $(BUILD)/save/top_save.spice
@@ -73,5 +73,27 @@ test: all
 	echo "suites: $$passed passed, $$failed failed"; \
 	[ $$failed -eq 0 ]
 
+# Each bench once at each crossing corner, outside CI (benches/crossings.toml).
+# Benches run side by side, corners one after another, since signoff keeps one
+# run folder a bench. Results are in build/crossings, failures too.
+CROSSING_CORNERS := ss_hv_cold ff_lv_hot ss_cold_low_rc ff_hot_high_rc
+CROSSING_BENCHES := top pump_open pump_startup divider local_rail_drop clock_in_edge comparator_decide
+CROSSING_LOGS    := $(CROSSING_BENCHES:%=$(BUILD)/crossings/%.log)
+CROSSING_JOBS    ?= 4
+
+crossings: all
+	@rm -f $(CROSSING_LOGS)
+	@$(MAKE) -s -j$(CROSSING_JOBS) $(CROSSING_LOGS)
+	@cat $(CROSSING_LOGS) > $(BUILD)/crossings/summary.txt
+	@cat $(BUILD)/crossings/summary.txt
+
+$(BUILD)/crossings/%.log:
+	@mkdir -p $(BUILD)/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	    signoff sim benches/crossings.toml $* --corner $$corner > $(BUILD)/crossings/$*.$$corner.out 2>&1; \
+	    echo "$* $$corner exit $$?" >> $@; \
+	    grep -E "^$* |^row " $(BUILD)/crossings/$*.$$corner.out >> $@ || echo "$* $$corner printed no figures" >> $@; \
+	done
+
 clean:
-	rm -rf $(COSIM) $(RTL_TEST) $(BUILD)/save $(BUILD)/logs
+	rm -rf $(COSIM) $(RTL_TEST) $(BUILD)/save $(BUILD)/logs $(BUILD)/crossings

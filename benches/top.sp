@@ -12,8 +12,8 @@ Rsupply vdd_src vdd_pin 2
 Vclock clk_src 0 PULSE(0 {vdd} 1.5u 1n 1n 49n 100n)
 Rclock clk_src clkin_pin 50
 
-* reference behind 1 kohm, rising with the supply as an on-chip reference would
-Vref vref_src 0 PWL(0 0 1u 1.2)
+* reference behind 1 kohm, at full value before the supply ramps
+Vref vref_src 0 1.2
 Rref vref_src vref_pin 1k
 
 * reset released at 1.2 us, enable at 2 us
@@ -21,6 +21,15 @@ Vreset rst_src 0 PWL(0 0 1.2u 0 1.202u {vdd})
 Rreset rst_src rstn_pin 1k
 Venable en_src 0 PWL(0 0 2u 0 2.002u {vdd})
 Renable en_src en_pin 1k
+
+* solver marks
+* Breakpoints every 1 to 1.5 ns over the first 8.5 ns of each evaluation
+* restart the solver with short steps. Gear with long steps otherwise holds
+* a nearly balanced latch for a whole evaluation. Nothing connects to them.
+Vmark1 mark1 0 PULSE(0 1 1.5u 1n 1n 1n 100n)
+Rmark1 mark1 0 1meg
+Vmark2 mark2 0 PULSE(0 1 1.504u 1.5n 1.5n 1.5n 100n)
+Rmark2 mark2 0 1meg
 
 * sensor load
 Iload vout 0 1u

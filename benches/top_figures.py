@@ -28,7 +28,22 @@ NODES = {
     "bottom1": "xdut.xcore.xu1.b",
     "bottom2": "xdut.xcore.xu2.b",
     "bottom3": "xdut.xcore.xu3.b",
+    "clk": "xdut.clk",
+    "outp": "xdut.xcomparator.outp",
+    "outn": "xdut.xcomparator.outn",
+    "ph": "xdut.ph",
+    "s1g": "xdut.s1g",
+    "sw1": "xdut.sw1",
+    "sw2": "xdut.sw2",
+    "sw3": "xdut.sw3",
+    "ogb": "xdut.ogb",
 }
+PUMP_EDGES = ("ph", "s1g", "sw1", "sw2", "sw3", "og", "ogb")
+DECISION_WAIT = 10e-9
+# The state machine reads its first decision, the first of the sign vote, at
+# the tenth rising edge after EN (synchroniser, park and eight settling
+# cycles). Decisions before that are ties of equal inputs that nothing reads.
+FIRST_READ = 0.95e-6
 TARGET = 5.0
 BAND = 0.02
 WINDOW = 15e-6
@@ -89,6 +104,48 @@ def switch_open_vout(time, og, gate, vout, level, after, margin=0.3, wait=20e-9)
     while first > 0 and opened[first - 1]:
         first -= 1
     return float(np.interp(falls[first], time, vout))
+
+
+def unresolved_decisions(time, clk, outp, outn, level, after, wait=DECISION_WAIT):
+    """Rising CLK edges after which the latch outputs still differ by less than half the rail.
+
+    level is the rail; each edge is judged wait after it crosses half of it.
+    Returns (unresolved, judged).
+    """
+    rises = crossings(time, clk, 0.5 * level)
+    rises = rises[(rises > after) & (rises + wait <= time[-1])]
+    if len(rises) == 0:
+        raise FigureError("no rising CLK edge to judge a decision at")
+    split = np.abs(np.interp(rises + wait, time, outp) - np.interp(rises + wait, time, outn))
+    return int(np.sum(split < 0.5 * level)), len(rises)
+
+
+def sequence_margin(time, clk, clk_level, outputs, out_level, after):
+    """Worst time from the last pump edge of a transfer to the next rising CLK edge.
+
+    A transfer is a low half of CLK in which any driver output crosses half of
+    out_level; its last crossing before the next falling CLK edge is the last
+    pump edge. Negative when the sequence runs past the rising edge.
+    Returns (worst margin in s, transfers), or (None, 0) with no transfer.
+    """
+    falls = crossings(time, clk, 0.5 * clk_level, rising=False)
+    rises = crossings(time, clk, 0.5 * clk_level)
+    falls = falls[falls > after]
+    edges = np.sort(np.concatenate(
+        [crossings(time, wave, 0.5 * out_level, rising=r) for wave in outputs for r in (True, False)]
+    ))
+    worst = None
+    transfers = 0
+    for index, start in enumerate(falls):
+        stop = falls[index + 1] if index + 1 < len(falls) else float(time[-1])
+        rise = rises[(rises > start) & (rises < stop)]
+        inside = edges[(edges > start) & (edges < stop)]
+        if len(rise) == 0 or len(inside) == 0:
+            continue
+        transfers += 1
+        margin = float(rise[0] - inside[-1])
+        worst = margin if worst is None else min(worst, margin)
+    return worst, transfers
 
 
 def figures(signals):
@@ -159,6 +216,23 @@ def figures(signals):
     )
     for unit in (1, 2, 3):
         out["c2_bottom_min_u%d_v" % unit] = float(signals["bottom%d" % unit].min())
+
+    vddl_level = float(np.median(signals["vddl"][len(time) // 2:]))
+    unresolved, judged = unresolved_decisions(
+        time, signals["clk"], signals["outp"], signals["outn"], vddl_level, t_en + FIRST_READ
+    )
+    out["unresolved_decisions"] = unresolved
+    out["decisions"] = judged
+    if len(pump_edges):
+        margin, transfers = sequence_margin(
+            time, signals["clk"], vddl_level,
+            [signals[key] for key in PUMP_EDGES], supply_level, float(pump_edges[0]),
+        )
+        if margin is None:
+            notes.append("sequence_margin_ns not measured: no transfer after PUMP_EN")
+        else:
+            out["sequence_margin_ns"] = 1e9 * margin
+            out["transfers"] = transfers
 
     settled = time >= min(1e-6, 0.5 * t_en)
     drop = signals["vdd"][settled] - signals["vddl"][settled]

@@ -20,15 +20,25 @@ def record(ready_at=20e-6, vout_ripple=0.04, escape=None, current=10e-6, end=40e
     vddl = vdd - 0.08 + 0.01 * np.sin(time / 1e-7)
     supply = np.full_like(time, -current)
     # a transfer every 100 ns; the switch gate follows VOUT once it is above 1.2 V
-    og = np.where((time % 100e-9) > 60e-9, 1.8, 0.0) * (time > 4e-6)
+    steps = np.arange(len(time)) % 20
+    og = np.where((steps > 12) & (steps < 16), 1.8, 0.0) * (time > 4e-6)
     gate = np.where(og > 0.9, 0.0, np.where(vout > 1.2, vout, 0.0))
     top = vout + 0.2 * (og > 0.9)
     well = np.maximum(top, vout) - 0.05
     bottom = np.where(og > 0.9, -0.1, 0.0)
+    # CLK high in the first half of each period; the latch resolves 1 ns after
+    # the rising edge; the pump sequence runs from 60 to 80 ns
+    phase = (np.arange(len(time)) % 20) * 5e-9
+    clk = np.where(phase < 50e-9, 1.72, 0.0)
+    outp = np.where((phase > 1e-9) & (phase < 50e-9), 0.0, 1.72)
+    outn = np.full_like(time, 1.72)
+    edge = np.where((steps > 12) & (steps < 16), 1.8, 0.0) * (time > 4e-6)
     return {
         "time": time, "vdd": vdd, "en": en, "vout": vout, "ready": ready,
         "pump_en": pump_en, "vddl": vddl, "supply": supply, "og": og, "gate": gate,
         "top": top, "well": well, "bottom1": bottom, "bottom2": 2 * bottom, "bottom3": bottom,
+        "clk": clk, "outp": outp, "outn": outn, "ph": edge, "s1g": 1.8 - edge,
+        "sw1": edge, "sw2": edge, "sw3": edge, "ogb": 1.8 - og,
     }
 
 
@@ -45,6 +55,9 @@ def test_known_answers():
     assert out["well_forward_max_v"] == pytest.approx(0.05, abs=1e-6)
     assert out["c2_bottom_min_u2_v"] == pytest.approx(-0.2)
     assert out["c2_bottom_min_u1_v"] == pytest.approx(-0.1)
+    assert out["unresolved_decisions"] == 0
+    assert out["decisions"] == 380
+    assert out["sequence_margin_ns"] == pytest.approx(20.0, abs=0.1)
 
 
 def test_switch_open_needs_every_later_transfer():
@@ -108,3 +121,67 @@ def test_no_enable_fails():
     rec["en"] = np.zeros_like(rec["time"])
     with pytest.raises(top_figures.FigureError):
         top_figures.figures(rec)
+
+
+def clocked(periods=10):
+    count = np.arange(periods * 1000)
+    time = count * 0.1e-9
+    phase = (count % 1000) * 0.1e-9
+    clk = np.where(phase < 50e-9, 1.7, 0.0)
+    return time, phase, clk
+
+
+def test_unresolved_decisions_counts_slow_edges():
+    time, phase, clk = clocked()
+    period = np.arange(len(time)) // 1000
+    # the latch resolves 1 ns after the edge, except 15 ns after edges 3 and 7
+    # and 7 ns after edge 5
+    delay = np.where(np.isin(period, [3, 7]), 15e-9, np.where(period == 5, 7e-9, 1e-9))
+    outp = np.where((phase > delay) & (phase < 50e-9), 0.0, 1.7)
+    outn = np.full_like(time, 1.7)
+    count, judged = top_figures.unresolved_decisions(time, clk, outp, outn, 1.7, -1.0)
+    assert (count, judged) == (2, 9)
+    # the other output falling counts the same
+    assert top_figures.unresolved_decisions(time, clk, outn, outp, 1.7, -1.0)[0] == 2
+    # half the wait also catches the 7 ns edge
+    assert top_figures.unresolved_decisions(time, clk, outp, outn, 1.7, -1.0, wait=5e-9)[0] == 3
+
+
+def test_unresolved_decisions_needs_an_edge():
+    time = np.arange(0, 1e-6, 1e-9)
+    flat = np.zeros_like(time)
+    with pytest.raises(top_figures.FigureError):
+        top_figures.unresolved_decisions(time, flat, flat, flat, 1.7, 0.0)
+
+
+def transfer(time, phase, period, start, stop):
+    inside = np.arange(len(time)) // 1000 == period
+    return np.where(inside & (phase > start) & (phase < stop), 1.8, 0.0)
+
+
+def test_sequence_margin_takes_the_worst_transfer():
+    time, phase, clk = clocked()
+    early = transfer(time, phase, 2, 55e-9, 70e-9)
+    late = transfer(time, phase, 6, 55e-9, 85e-9)
+    for first, second in ((early, late), (late, early)):
+        margin, count = top_figures.sequence_margin(time, clk, 1.7, [first, second], 1.8, 0.0)
+        assert count == 2
+        assert margin == pytest.approx(15e-9, abs=0.2e-9)
+    # idle low halves are not transfers
+    margin, count = top_figures.sequence_margin(time, clk, 1.7, [early], 1.8, 0.0)
+    assert (count, margin) == (1, pytest.approx(30e-9, abs=0.2e-9))
+
+
+def test_sequence_margin_negative_past_the_rising_edge():
+    time, phase, clk = clocked()
+    # the edge that ends this transfer comes 5 ns into the next high half
+    overrun = transfer(time, phase, 3, 60e-9, 100e-9) + transfer(time, phase, 4, 0.0, 5e-9)
+    margin, count = top_figures.sequence_margin(time, clk, 1.7, [overrun], 1.8, 0.0)
+    assert count >= 1
+    assert margin == pytest.approx(-5e-9, abs=0.2e-9)
+
+
+def test_sequence_margin_without_transfer():
+    time, phase, clk = clocked()
+    idle = np.zeros_like(time)
+    assert top_figures.sequence_margin(time, clk, 1.7, [idle], 1.8, 0.0) == (None, 0)
