@@ -1,26 +1,54 @@
-pump_open: pump and driver free-running into 1.25 uA
+pump_open: pump, driver, local rail and clock input free-running into the reservoir and a load
 .option num_threads=1 method=gear
 .include $ROOT/design/pump_core.spice
-.param vddl={vdd-0.08}
 
-* supplies
-* VDDL comes from a second source 80 mV under VDD in place of local_rail
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
+* load current, 0, 1.25u and 5u are the cases of interest
+.param iload=1.25u
+* starting state and the length of the opening skip, changed between runs
+.param vstart=5.3
+.param skip=2u
+.param refill1={2*vdd-0.25} refill2={2*vdd-0.25} refill3={2*vdd-0.25}
+.param stack1={2*vdd-0.35} stack2={2*vdd-0.35} stack3={2*vdd-0.35}
 
-* clock and decision, at VDDL level behind a source impedance
-vclk clksrc 0 pulse(0 {vddl} 0 1n 1n 49n 100n)
-rclk clksrc clk 100
-* GO is low for the first 2 us, a long skip, and high from then on
-vgo gosrc 0 pulse(0 {vddl} 2.01u 1n 1n 1 2)
-rgo gosrc go 1k
+* supply behind 2 ohm, as the whole circuit sees it
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 2
+xrail vdd vddl 0 local_rail
+
+* 10 MHz clock pad at VDD levels behind 50 ohm, 1 ns edges
+vclock clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
+rclock clk_src clkin 50
+xclock vddl 0 clkin clk clock_in
+cwclk clk 0 40f
+
+* pulse-skipping gate with the comparator output low, and PUMP_EN low for
+* the opening skip
+vcmp cmp_src 0 0
+rcmp cmp_src cmp_l 1k
+vpump pump_src 0 pwl(0 0 {skip} 0 {skip+1n} {vdd-0.1})
+rpump pump_src pump_en 1k
+xgo cmp_l pump_en 0 0 vddl vddl go sky130_fd_sc_hd__and2b_1
+cwgo go 0 5f
+
+* The comparator is not simulated here, to keep the settling runs short.
+* Its clock pin and its average draw from VDDL at 10 MHz stand in its place.
+ccmpclk clk 0 15f
+icmp vddl 0 4u
 
 xdrv vdd vddl 0 clk go ph s1g sw1 sw2 sw3 og ogb pump_driver
 xcore vdd 0 ph s1g sw1 sw2 sw3 og ogb vout pump_core
+cwph ph 0 30f
+cws1g s1g 0 30f
+cwsw1 sw1 0 10f
+cwsw2 sw2 0 10f
+cwsw3 sw3 0 10f
+cwog og 0 10f
+cwogb ogb 0 10f
 
-* 50 pF reservoir and load
+* reservoir and load
 xres vout 0 reservoir
-iload vout 0 1.25u
+iload vout 0 {iload}
+cwvout vout 0 50f
 
 * body effect side devices, forced to 100 nA per square
 itd1 0 td1g {100n*60}
@@ -30,33 +58,173 @@ itd2 0 td2g {100n*20}
 vtd2 td2s 0 0
 xtd2 td2g td2g td2s 0 sky130_fd_pr__nfet_05v0_nvt W=20 L=1 nf=2 ad=6 as=3 pd=26 ps=13
 
-* start near the final VOUT with the stack charged, as after a long skip
-.ic v(vout)=5.3
-.ic v(xcore.xu1.a)={2*vdd-0.25} v(xcore.xu2.a)={2*vdd-0.25} v(xcore.xu3.a)={2*vdd-0.25}
-.ic v(xcore.top1)={2*vdd-0.35} v(xcore.top2)={2*vdd-0.35} v(xcore.top3)={2*vdd-0.35}
+* stack charged as after a long skip
+.ic v(vout)={vstart}
+.ic v(xcore.xu1.a)={refill1} v(xcore.xu2.a)={refill2} v(xcore.xu3.a)={refill3}
+.ic v(xcore.top1)={stack1} v(xcore.top2)={stack2} v(xcore.top3)={stack3}
 
 .control
 set num_threads=1
-save v(vdd) v(vout) v(ph) v(s1g) v(og) v(xcore.top1) v(xcore.top2) v(xcore.top3)
+save v(vdd) v(vddl) v(vout) v(clk) v(ph) v(s1g) v(og) v(ogb) v(sw1) v(sw2) v(sw3)
++ v(xcore.top1) v(xcore.top2) v(xcore.top3)
 + v(xcore.xu1.b) v(xcore.xu2.b) v(xcore.xu3.b) v(xcore.xu1.a) v(xcore.xu2.a) v(xcore.xu3.a)
-+ v(xcore.xout.well) v(td1g) v(td1s) v(td2g) v(td2s)
-tran 0.5n 40u 0 0.5n
-let index = vector(length(time))
-let vout_v = v(vout)[length(time)-1]
++ v(xcore.xout.well) i(vsupply) v(td1g) v(td1s) v(td2g) v(td2s)
 
-* stack top over the first transfer after the skip
-let first = (time gt 2.0u) * (time lt 2.1u)
+* first run, from the skip
+* VOUT is sampled in the high half of CLK, after each transfer has ended.
+* Values carried from one run to the next are kept as variables, since
+* each run makes a new plot.
+tran 0.5n 14.02u 0 0.5n
+let first = (time gt 2u) * (time lt 2.15u)
 let top_peak_v = vecmax(v(xcore.top3)*first)
-
-* lowest C2 bottoms and the output well junctions over the whole run
-let c2_bottom_min_u1_v = vecmin(v(xcore.xu1.b))
-let c2_bottom_min_u2_v = vecmin(v(xcore.xu2.b))
-let c2_bottom_min_u3_v = vecmin(v(xcore.xu3.b))
-let well_forward_max_v = vecmax(v(xcore.top3) - v(xcore.xout.well))
-let forward = vecmax(v(vout) - v(xcore.xout.well))
-if forward gt well_forward_max_v
-  let well_forward_max_v = forward
+let bottom1 = vecmin(v(xcore.xu1.b))
+let bottom2 = vecmin(v(xcore.xu2.b))
+let bottom3 = vecmin(v(xcore.xu3.b))
+let forward = vecmax(v(xcore.top3) - v(xcore.xout.well))
+let forward_out = vecmax(v(vout) - v(xcore.xout.well))
+if forward_out gt forward
+  let forward = forward_out
 end
+set top_peak_v = $&top_peak_v
+set bottom1 = $&bottom1
+set bottom2 = $&bottom2
+set bottom3 = $&bottom3
+set forward = $&forward
+meas tran early find v(vout) at=6.02u
+meas tran middle find v(vout) at=10.02u
+meas tran late find v(vout) at=14.02u
+set early = $&early
+set middle = $&middle
+set late = $&late
+let last = length(time) - 1
+let refill1 = v(xcore.xu1.a)[last]
+let refill2 = v(xcore.xu2.a)[last]
+let refill3 = v(xcore.xu3.a)[last]
+let stack1 = v(xcore.top1)[last]
+let stack2 = v(xcore.top2)[last]
+let stack3 = v(xcore.top3)[last]
+
+* settling runs
+* The reservoir settles with one slow time constant, so each run starts
+* from the final VOUT extrapolated from three equally spaced samples of
+* the run before, with the stack nodes as that run left them, and the
+* search stops once VOUT moves less than 0.1 mV over its last 10 cycles.
+set runs = 0
+repeat 4
+  let bend = $early + $late - 2*$middle
+  let final = $late
+  if abs(bend) gt 1e-6
+    let final = ($early*$late - $middle*$middle)/bend
+  end
+  if abs(final - $late) gt 0.5
+    let final = $late
+  end
+  let count = $runs + 1
+  set runs = $&count
+  alterparam vstart = $&final
+  alterparam skip = 10n
+  alterparam refill1 = $&refill1
+  alterparam refill2 = $&refill2
+  alterparam refill3 = $&refill3
+  alterparam stack1 = $&stack1
+  alterparam stack2 = $&stack2
+  alterparam stack3 = $&stack3
+  reset
+  tran 0.5n 8.02u 0 0.5n
+  meas tran early find v(vout) at=2.02u
+  meas tran middle find v(vout) at=5.02u
+  meas tran late find v(vout) at=8.02u
+  meas tran before find v(vout) at=7.02u
+  set early = $&early
+  set middle = $&middle
+  set late = $&late
+  let last = length(time) - 1
+  let refill1 = v(xcore.xu1.a)[last]
+  let refill2 = v(xcore.xu2.a)[last]
+  let refill3 = v(xcore.xu3.a)[last]
+  let stack1 = v(xcore.top1)[last]
+  let stack2 = v(xcore.top2)[last]
+  let stack3 = v(xcore.top3)[last]
+  let drift = (late - before)*1e3
+  if abs(drift) lt 0.1
+    break
+  end
+end
+let vout_v = late
+let vout_drift_mv = (late - before)*1e3
+let settling_runs = $runs
+
+* C2 bottoms and the output well over the settled run as well
+let c2_bottom_min_u1_v = vecmin(v(xcore.xu1.b))
+if $bottom1 lt c2_bottom_min_u1_v
+  let c2_bottom_min_u1_v = $bottom1
+end
+let c2_bottom_min_u2_v = vecmin(v(xcore.xu2.b))
+if $bottom2 lt c2_bottom_min_u2_v
+  let c2_bottom_min_u2_v = $bottom2
+end
+let c2_bottom_min_u3_v = vecmin(v(xcore.xu3.b))
+if $bottom3 lt c2_bottom_min_u3_v
+  let c2_bottom_min_u3_v = $bottom3
+end
+let well_forward_max_v = vecmax(v(xcore.top3) - v(xcore.xout.well))
+let forward_out = vecmax(v(vout) - v(xcore.xout.well))
+if forward_out gt well_forward_max_v
+  let well_forward_max_v = forward_out
+end
+if $forward gt well_forward_max_v
+  let well_forward_max_v = $forward
+end
+
+* supply power and the local rail over the settled run
+meas tran supply_avg avg i(vsupply) from=7.02u to=8.02u
+let power_uw = -supply_avg*v(vdd)[length(time)-1]*1e6
+let index = vector(length(time))
+let running = time gt 1u
+let drop = v(vdd) - v(vddl)
+let vddl_drop_max_mv = vecmax(drop*running)*1e3
+let vddl_drop_min_mv = vecmin(drop + 10*(1 - running))*1e3
+
+* sequence margin, last pump edge to the next rising CLK edge
+* A driver output is busy while it is more than 10% of VDD away from its
+* idle level. Each rising edge of CLK is compared with the last busy sample
+* in the 100 ns before it. PH rises before the output switch opens, and its
+* later sag while D2 recharges C2 is load current, not an edge, so PH is
+* left out.
+let vdd_now = v(vdd)
+let busy = (v(s1g) lt 0.9*vdd_now) + (v(ogb) lt 0.9*vdd_now)
+let busy = busy + (v(og) gt 0.1*vdd_now) + (v(sw1) gt 0.1*vdd_now) + (v(sw2) gt 0.1*vdd_now) + (v(sw3) gt 0.1*vdd_now)
+let busy = busy gt 0
+let sequence_margin_ns = 1e3
+let edge = 1
+while edge lt 80
+  meas tran rise when v(clk)=0.8 rise=$&edge
+  if rise gt 7.9u
+    break
+  end
+  let window = (time gt rise - 100n) * (time lt rise)
+  let last = vecmax(time*busy*window)
+  if last gt 0
+    let margin = (rise - last)*1e9
+    if margin lt sequence_margin_ns
+      let sequence_margin_ns = margin
+    end
+  end
+  let edge = edge + 1
+end
+
+echo "vout_v = $&vout_v"
+echo "vout_drift_mv = $&vout_drift_mv"
+echo "settling_runs = $&settling_runs"
+echo "top_peak_v = $top_peak_v"
+echo "c2_bottom_min_u1_v = $&c2_bottom_min_u1_v"
+echo "c2_bottom_min_u2_v = $&c2_bottom_min_u2_v"
+echo "c2_bottom_min_u3_v = $&c2_bottom_min_u3_v"
+echo "well_forward_max_v = $&well_forward_max_v"
+echo "power_uw = $&power_uw"
+echo "vddl_drop_max_mv = $&vddl_drop_max_mv"
+echo "vddl_drop_min_mv = $&vddl_drop_min_mv"
+echo "sequence_margin_ns = $&sequence_margin_ns"
 
 * operating source voltages of the native diodes in the last transfer
 * D1 at the end of its refill, just before PH rises again, and D2 at the
@@ -77,13 +245,6 @@ set vsb_d1_u3 = $&vsb_d1_u3
 set vsb_d2_u1 = $&vsb_d2_u1
 set vsb_d2_u2 = $&vsb_d2_u2
 set vsb_d2_u3 = $&vsb_d2_u3
-
-echo "vout_v = $&vout_v"
-echo "top_peak_v = $&top_peak_v"
-echo "c2_bottom_min_u1_v = $&c2_bottom_min_u1_v"
-echo "c2_bottom_min_u2_v = $&c2_bottom_min_u2_v"
-echo "c2_bottom_min_u3_v = $&c2_bottom_min_u3_v"
-echo "well_forward_max_v = $&well_forward_max_v"
 
 * threshold shift of the side devices, at the operating source voltage
 * against a grounded source, at 100 nA per square

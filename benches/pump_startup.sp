@@ -1,25 +1,47 @@
-pump_startup: pump and driver ramp VOUT from 0 V into 50 pF and 1.25 uA
+pump_startup: pump and driver, on the local rail and clock input, ramp VOUT from 0 V into 50 pF and 1.25 uA
 .option num_threads=1 method=gear
 .include $ROOT/design/pump_core.spice
-.param vddl={vdd-0.08}
 
-* supplies
-* VDDL comes from a second source 80 mV under VDD in place of local_rail
-vdd vdd 0 {vdd}
-vddl vddl 0 {vddl}
+* supply behind 2 ohm, as the whole circuit sees it
+vsupply vdd_src 0 {vdd}
+rsupply vdd_src vdd 2
+xrail vdd vddl 0 local_rail
 
-* clock, and GO held high from the start
-vclk clksrc 0 pulse(0 {vddl} 0 1n 1n 49n 100n)
-rclk clksrc clk 100
-vgo gosrc 0 {vddl}
-rgo gosrc go 1k
+* 10 MHz clock pad at VDD levels behind 50 ohm, 1 ns edges
+vclock clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)
+rclock clk_src clkin 50
+xclock vddl 0 clkin clk clock_in
+cwclk clk 0 40f
+
+* comparator on a tap held below the reference, and PUMP_EN high, so GO
+* is set on every cycle
+vtap tap_src 0 1.1
+rtap tap_src inp 1k
+vref ref_src 0 1.2
+rref ref_src inn 1k
+xcmp vddl 0 clk inp inn 0 0 0 0 0 0 0 cmp comparator
+xcmpbuf cmp 0 0 vddl vddl cmp_l sky130_fd_sc_hd__buf_1
+cwcmp cmp_l 0 10f
+vpump pump_src 0 {vdd-0.1}
+rpump pump_src pump_in 1k
+xpumpbuf pump_in 0 0 vddl vddl pump_en sky130_fd_sc_hd__buf_1
+xgo cmp_l pump_en 0 0 vddl vddl go sky130_fd_sc_hd__and2b_1
+cwgo go 0 5f
 
 xdrv vdd vddl 0 clk go ph s1g sw1 sw2 sw3 og ogb pump_driver
 xcore vdd 0 ph s1g sw1 sw2 sw3 og ogb vout pump_core
+cwph ph 0 30f
+cws1g s1g 0 30f
+cwsw1 sw1 0 10f
+cwsw2 sw2 0 10f
+cwsw3 sw3 0 10f
+cwog og 0 10f
+cwogb ogb 0 10f
 
 * 50 pF reservoir, sensor and divider load
 xres vout 0 reservoir
 iload vout 0 1.25u
+cwvout vout 0 50f
 
 .ic v(vout)=0
 
@@ -51,14 +73,15 @@ let peak = vecmax(v(xcore.top3)*inside)
 if peak gt top_max_v
   let top_max_v = peak
 end
-let c2_bottom_min_v = vecmin(v(xcore.xu1.b)*inside)
-let low = vecmin(v(xcore.xu2.b)*inside)
-if low lt c2_bottom_min_v
-  let c2_bottom_min_v = low
+let c2_bottom_min_u1_v = vecmin(v(xcore.xu1.b)*inside)
+let c2_bottom_min_u2_v = vecmin(v(xcore.xu2.b)*inside)
+let c2_bottom_min_u3_v = vecmin(v(xcore.xu3.b)*inside)
+let c2_bottom_min_v = c2_bottom_min_u1_v
+if c2_bottom_min_u2_v lt c2_bottom_min_v
+  let c2_bottom_min_v = c2_bottom_min_u2_v
 end
-let low = vecmin(v(xcore.xu3.b)*inside)
-if low lt c2_bottom_min_v
-  let c2_bottom_min_v = low
+if c2_bottom_min_u3_v lt c2_bottom_min_v
+  let c2_bottom_min_v = c2_bottom_min_u3_v
 end
 
 * output well junctions up to 5.0 V
@@ -82,6 +105,9 @@ echo "ramp_us = $&ramp_us"
 echo "switch_open_vout_v = $&switch_open_vout_v"
 echo "top_max_v = $&top_max_v"
 echo "c2_bottom_min_v = $&c2_bottom_min_v"
+echo "c2_bottom_min_u1_v = $&c2_bottom_min_u1_v"
+echo "c2_bottom_min_u2_v = $&c2_bottom_min_u2_v"
+echo "c2_bottom_min_u3_v = $&c2_bottom_min_u3_v"
 echo "well_forward_max_v = $&well_forward_max_v"
 .endc
 .end

@@ -8,10 +8,10 @@
 * voltage, so it is the widest and its M6 is eight times stronger. The S2
 * widths put unit 1 at about a fifth and units 1 and 2 at about 60% of the
 * switch chain, which keeps every TOP and C2 bottom in range while the
-* stack discharges. XCN widths cancel the S2 overlap kick on each B.
-XU1 VDD VSS PH S1G SW1 VDD TOP1 pump_unit ws2=8 nfs2=2 wm6=4 wcn=1.4
-XU2 VDD VSS PH S1G SW2 TOP1 TOP2 pump_unit ws2=2 nfs2=1 wm6=0.5 wcn=1.2
-XU3 VDD VSS PH S1G SW3 TOP2 TOP3 pump_unit ws2=1.5 nfs2=1 wm6=0.5 wcn=0.6
+* stack discharges. Each sizing is its own leaf cell.
+XU1 VDD VSS PH S1G SW1 VDD TOP1 pump_unit1
+XU2 VDD VSS PH S1G SW2 TOP1 TOP2 pump_unit2
+XU3 VDD VSS PH S1G SW3 TOP2 TOP3 pump_unit3
 
 XOUT TOP3 VOUT OG OGB VSS pump_out
 

@@ -1,4 +1,4 @@
-* pump_driver: decision latch, transfer window, sequencing taps and 5 V output stages
+* pump_driver: decision latch, gate-delay sequencer and 5 V output stages
 .subckt pump_driver VDD VDDL VSS CLK GO PH S1G SW1 SW2 SW3 OG OGB
 
 * clock inverter, minimum size like the rest of the VDDL logic unless noted
@@ -10,113 +10,153 @@ XLT_N GO CLK LX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 p
 XLT_P GO CLKB LX VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLI_N QB LX VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLI_P QB LX VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* keeper, long so that GO overrides it through the transmission gate
-XLK_N LF QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLK_P LF QB VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The keeper is cut off by its own gate while the latch is transparent, so
+* it needs no weak device. A short keeper holds LF against the gate kick of
+* the hold gate as CLK falls.
+XLK_N LF QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLK_P LF QB VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XLH_N LF CLKB LX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLH_P LF CLK LX VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* T = Q and not CLK
+* T = Q and not CLK, the start of every transfer
 XT_NA T QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT_NB T CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XT_PA TM QB VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XT_PB T CLK TM VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XTI_N TB T VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTI_P TB T VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* TM floats at VDDL between transfers and CLK kicks it upwards through
+* XT_PB, so it carries a MOS load to keep it within the rail
+XT_C VSS TM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* window length
-* The end of a transfer comes from an RC delay of T, since the low half of
-* CLK is the only time reference. The reset switch empties the capacitor
-* while T is low, so back-to-back transfers see the same delay.
-XRW T RW VSS sky130_fd_pr__res_xhigh_po W=0.69 L=45 ; with XCW, ends the window near 20 ns at tt
-XCW RW VSS sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 ; 0.2 pF
-XRWR RW TB VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; empties XCW within the high half
-* slow input, so the first inverter is long to limit its crowbar current
-XDW1_N DWB RW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDW1_P DWB RW VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XDW2_N DW DWB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDW2_P DW DWB VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* sequencer
+* Every edge of a transfer is a tap of one chain of current-starved
+* inverters started by T. Each stage has short switches, long current
+* limiters with their gates on the rails and a MOS load, so its delay
+* follows the process, supply and temperature corners and no tap node is
+* kicked past a rail. The chain only toggles on a transfer. Each pump phase
+* is the AND of an earlier tap and the inverse of a later one, and the taps
+* fall again in chain order after CLK rises, so no phase glitches.
 
-* W = T and not DW
-XW_NA W TB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XW_NB W DW VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XW_PA WM TB VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XW_PB W DW WM VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* first pair, S1 open to output switch closed
+XQ1A_NS MID1 T MID1N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ1A_NL MID1N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ1A_PS MID1 T MID1P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQ1A_PL MID1P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ1A_C VSS MID1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ1B_NS TAP1 MID1 TAP1N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ1B_NL TAP1N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ1B_PS TAP1 MID1 TAP1P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQ1B_PL TAP1P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ1B_C VSS TAP1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* first tap, output switch guard
-XR1 W R1 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=3 ; with XC1, covers S1 opening and S2 closing
-XC1 R1 VSS sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 ; 0.2 pF
-XD1A_N W1B R1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD1A_P W1B R1 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XD1B_N W1 W1B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XD1B_P W1 W1B VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* second pair, output switch closed to S2 conducting
+XQ2A_NS MID2 TAP1 MID2N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ2A_NL MID2N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ2A_PS MID2 TAP1 MID2P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQ2A_PL MID2P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ2A_C VSS MID2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ2B_NS TAP2 MID2 TAP2N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ2B_NL TAP2N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ2B_PS TAP2 MID2 TAP2P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQ2B_PL TAP2P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ2B_C VSS TAP2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second tap, level shifter guard
-* The shifter closes the switch quickly but opens it slowly at low VOUT, so
-* this tap rises through a small PMOS and falls through the resistor.
-XR2 W1 R2 VSS sky130_fd_pr__res_xhigh_po W=0.69 L=6 ; with XC2, covers the shifter opening at low VOUT
-XR2P R2 W1B VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fills XC2 in about 1 ns
-XC2 R2 VSS sky130_fd_pr__cap_mim_m3_1 W=9.85 L=9.85 ; 0.2 pF
-XD2A_N W2B R2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD2A_P W2B R2 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.5 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XD2B_N W2 W2B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XD2B_P W2 W2B VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* third pair, the transfer window and C1 refill
+XQ3A_NS MID3 TAP2 MID3N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ3A_NL MID3N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ3A_PS MID3 TAP2 MID3P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQ3A_PL MID3P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ3A_C VSS MID3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2.4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ3B_NS TAP3 MID3 TAP3N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ3B_NL TAP3N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ3B_PS TAP3 MID3 TAP3P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQ3B_PL TAP3P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ3B_C VSS TAP3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=2.4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* S1 open = W or W2
-XO_NA S1N W VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XO_NB S1N W2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XO_PA S1M W VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XO_PB S1N W2 S1M VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* fourth pair, S2 open to output switch released
+XQ4A_NS MID4 TAP3 MID4N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ4A_NL MID4N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ4A_PS MID4 TAP3 MID4P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQ4A_PL MID4P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ4A_C VSS MID4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ4B_NS TAP4 MID4 TAP4N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ4B_NL TAP4N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ4B_PS TAP4 MID4 TAP4P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQ4B_PL TAP4P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ4B_C VSS TAP4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fifth pair, output switch opening to S1 closed
+* This guard covers the level shifter opening the output switch at VOUT
+* near 5 V at ss_cold. At low VOUT during start-up the shifter is slower
+* and S1 may close first, which costs ramp time but cannot stall.
+XQ5A_NS MID5 TAP4 MID5N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ5A_NL MID5N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ5A_PS MID5 TAP4 MID5P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQ5A_PL MID5P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ5A_C VSS MID5 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1.4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ5B_NS TAP5 MID5 TAP5N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ5B_NL TAP5N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ5B_PS TAP5 MID5 TAP5P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XQ5B_PL TAP5P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ5B_C VSS TAP5 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* tap inverses, which also sharpen the slow tap edges
+XI3_N TAP3B TAP3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI3_P TAP3B TAP3 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI4_N TAP4B TAP4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI4_P TAP4B TAP4 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI5_N TAP5B TAP5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI5_P TAP5B TAP5 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* late copies of TAP1 and TAP4 for OGB, one starved stage behind
+XI2_N LATE1 MID2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI2_P LATE1 MID2 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI6_N LATE4 MID5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI6_P LATE4 MID5 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XI7_N LATE4B LATE4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XI7_P LATE4B LATE4 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* S1 open = T and not TAP5
+XO_NA S1N T S1M VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XO_NB S1M TAP5B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XO_PA S1N T VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XO_PB S1N TAP5B VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XOI_N S1P S1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XOI_P S1P S1N VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
-* S2 on = W and W2
-XA_NA AM W VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XA_NB SWP W2 AM VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XA_PA SWP W VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XA_PB SWP W2 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+* S2 on = TAP2 and not TAP3
+XA_NA SWP TAP2 AM VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XA_NB AM TAP3B VSS VSS sky130_fd_pr__nfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XA_PA SWP TAP2 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
+XA_PB SWP TAP3B VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XAI_N PHP SWP VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.58 as=0.58 pd=5.16 ps=5.16 ; drives the 64 um PH stage
 XAI_P PHP SWP VDDL VDDL sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
-* output switch taps
-* OG and OGB must not overlap high at the end of a transfer, since the
-* shifter would then draw crowbar current from VOUT through MP1. W1D lags W1
-* by four inverters.
-XGD1_N GD1 W1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGD1_P GD1 W1 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGD2_N GD2 GD1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGD2_P GD2 GD1 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGD3_N GD3 GD2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGD3_P GD3 GD2 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGD4_N W1D GD3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGD4_P W1D GD3 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* OGP = not (W1 and W1D)
-XGA_NA GAM W1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGA_NB OGP W1D GAM VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGA_PA OGP W1 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGA_PB OGP W1D VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* OBP follows W1D through two long inverters, so OGB falls just after OG
-* rises and rises well after OG falls. The short overlap at the start holds
-* GATEB down while the output gate falls, and costs only the weak MP2
-* current.
-XGE1_N GE1 W1D VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGE1_P GE1 W1D VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGE2_N GE2 GE1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGE2_P GE2 GE1 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=1 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGO_N GON GE2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGO_P GON GE2 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XGOI_N OBP GON VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XGOI_P OBP GON VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* output switch closed = TAP1 and not TAP4
+XG_NA OGP TAP1 GM VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XG_NB GM TAP4B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XG_PA OGP TAP1 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XG_PB OGP TAP4B VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* OGB low = LATE1 and not LATE4
+* OGB falls one starved stage after OG rises and rises one stage after OG
+* falls. The short overlap at the start holds GATEB down while the output
+* gate falls, and the gap at the end keeps the shifter pull-downs from
+* fighting through the loads.
+XB_NA OBN LATE1 BM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XB_NB BM LATE4B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XB_PA OBN LATE1 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XB_PB OBN LATE4B VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XBI_N OBP OBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XBI_P OBP OBN VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * 5 V output stages on VDD
 * Inputs swing to VDDL only, so each PMOS is left VDD - VDDL from full off.
-* That is under 0.15 V against a 5 V threshold near 1 V.
-* PH lifts three 3 pF C1 plates
+* That is under 0.1 V against a 5 V threshold near 1 V.
+* PH lifts the C1 plates of three units
 XPH_N PH PHP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=16 L=0.5 nf=2 ad=4 as=4 pd=20 ps=20 ; sinks the D1 refill current
-XPH_P PH PHP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=48 L=0.5 nf=6 ad=12 as=12 pd=56 ps=56 ; lifts 9 pF in a few ns
-* S1G drives three small S1 gates
-XS1_N S1G S1P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=1 as=1 pd=5 ps=5
-XS1_P S1G S1P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=2 as=2 pd=9 ps=9
+XPH_P PH PHP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=48 L=0.5 nf=6 ad=12 as=12 pd=56 ps=56 ; lifts about 10 pF in a few ns
+* S1G drives three small S1 gates, S1G = not S1P
+XS1_N S1G S1P VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=3 L=0.5 nf=1 ad=1.5 as=1.5 pd=7 ps=7
+XS1_P S1G S1P VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=8 L=0.5 nf=2 ad=2 as=4 pd=10 ps=18 ; S1 closes well before the comparator evaluates at ss_cold
 * SW1 drives the strongest M6, SW2 and SW3 small ones
 XW1_N SW1 SWP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=1 as=1 pd=5 ps=5
 XW1_P SW1 SWP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=6 L=0.5 nf=1 ad=3 as=3 pd=13 ps=13
@@ -132,13 +172,18 @@ XOB_P OGB OBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=1 as=1 pd=5
 
 * estimated wire load
 CWLX LX VSS 1f
-CWT T VSS 2f
-CWW W VSS 2f
-CWW1 W1 VSS 2f
-CWW2 W2 VSS 2f
+CWLF LF VSS 1f
+CWT T VSS 3f
+CWTAP1 TAP1 VSS 2f
+CWTAP2 TAP2 VSS 2f
+CWTAP3 TAP3 VSS 2f
+CWTAP4 TAP4 VSS 2f
+CWTAP5 TAP5 VSS 2f
 CWSWP SWP VSS 5f
 CWPHP PHP VSS 5f
 CWS1P S1P VSS 3f
+CWOGP OGP VSS 2f
+CWOBP OBP VSS 2f
 CWPH PH VSS 20f
 CWS1G S1G VSS 10f
 CWSW1 SW1 VSS 5f

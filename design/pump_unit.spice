@@ -1,34 +1,0 @@
-* pump_unit: one switched Cockcroft-Walton doubler
-.subckt pump_unit VDD VSS PH S1G SW BASE TOP ws2=3.5 nfs2=1 wm6=1 wcn=1
-
-* doubler
-XC1 A PH sky130_fd_pr__cap_mim_m3_1 W=38.6 L=38.6 ; 3 pF, ramp budget
-XC2 TOP B sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 ; 1 pF, ramp budget against ripple
-* D1 refills C1 during the short transfer window, so it is wider than D2
-XD1 VDD VDD A VSS sky130_fd_pr__nfet_05v0_nvt W=60 L=1 nf=6 ad=18 as=18 pd=72 ps=72
-* D2 charges C2 over the long idle phase
-XD2 A A TOP VSS sky130_fd_pr__nfet_05v0_nvt W=20 L=1 nf=2 ad=6 as=3 pd=26 ps=13
-
-* switches
-XS1 B S1G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=2 as=2 pd=9 ps=9 ; small, a larger drain only adds loss at B
-XS2 B G BASE BASE sky130_fd_pr__pfet_g5v0d10v5 W={ws2} L=0.5 nf={nfs2} ad={0.5*ws2} as={0.5*ws2} pd={ws2+2} ps={ws2+2} ; per unit, see pump_core
-
-* S2 gate inverter
-* M5 is a long PMOS load from the top of C1. Its gate is on SW so that it
-* stops conducting while M6 holds the S2 gate low.
-XM5 G SW A A sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3 ; long, loses to M6 while PH is still high
-XM6 G SW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W={wm6} L=0.5 nf=1 ad={0.5*wm6} as={0.5*wm6} pd={wm6+1} ps={wm6+1} ; per unit, see pump_core
-
-* S2 gate kick
-* The falling S2 gate pulls the floating C2 bottom below ground through its
-* overlap before the channel conducts. This small MIM from SW, which rises
-* at the same moment, returns about the same charge.
-XCN B SW sky130_fd_pr__cap_mim_m3_1 W={wcn} L={wcn} ; per unit, from the S2 overlap
-
-* estimated wire load, with the MIM bottom plates on PH and B
-CWP PH VSS 60f
-CWA A VSS 5f
-CWB B VSS 10f
-CWG G VSS 3f
-CWT TOP VSS 5f
-.ends pump_unit

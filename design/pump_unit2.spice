@@ -1,0 +1,38 @@
+* pump_unit2: switched Cockcroft-Walton doubler, unit 2 of the stack
+.subckt pump_unit2 VDD VSS PH S1G SW BASE TOP
+
+* doubler
+* Every MIM is the same 28 um square so that one drawn unit tiles both
+* capacitors. C1 is two units and C2 one.
+XC1A A PH sky130_fd_pr__cap_mim_m3_1 W=28 L=28 ; C1, 3.2 pF with XC1B
+XC1B A PH sky130_fd_pr__cap_mim_m3_1 W=28 L=28
+XC2 TOP B sky130_fd_pr__cap_mim_m3_1 W=28 L=28 ; C2, 1.6 pF, sets the stack resistance against ripple
+* D1 refills C1 during the short transfer window, so it is wider than D2
+XD1 VDD VDD A VSS sky130_fd_pr__nfet_05v0_nvt W=60 L=1 nf=6 ad=18 as=18 pd=72 ps=72
+* D2 charges C2 over the long idle phase
+XD2 A A TOP VSS sky130_fd_pr__nfet_05v0_nvt W=20 L=1 nf=2 ad=6 as=3 pd=26 ps=13
+
+* switches
+XS1 B S1G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=2 as=2 pd=9 ps=9 ; small, a larger drain only adds loss at B
+XS2 B G BASE BASE sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=1.0 as=1.0 pd=4 ps=4
+
+* S2 gate inverter
+* M5 is a long PMOS load from the top of C1. Its gate is on SW so that it
+* stops conducting while M6 holds the S2 gate low.
+XM5 G SW A A sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3 ; long, loses to M6 while PH is still high
+XM6 G SW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.25 as=0.25 pd=1.5 ps=1.5
+
+* S2 gate kick
+* The falling S2 gate pulls the floating C2 bottom below ground through its
+* overlap before the channel conducts. The gate of this small 5 V NMOS on
+* SW, which rises at the same moment, returns about the same charge. It is
+* a MOS capacitor because a MIM this small cannot be drawn.
+XCN B SW B VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=1 nf=1 ad=0.6 as=0.6 pd=2.2 ps=2.2
+
+* estimated wire load, with the MIM bottom plates on PH and B
+CWP PH VSS 60f
+CWA A VSS 5f
+CWB B VSS 10f
+CWG G VSS 3f
+CWT TOP VSS 5f
+.ends pump_unit2
