@@ -86,6 +86,10 @@ if forward_out gt forward
   let forward = forward_out
 end
 set top_peak_v = $&top_peak_v
+meas tran vdd_idle find v(vdd) at=90n
+meas tran vddl_idle find v(vddl) at=90n
+let vddl_idle_drop_mv = (vdd_idle - vddl_idle)*1e3
+set vddl_idle_drop_mv = $&vddl_idle_drop_mv
 set bottom1 = $&bottom1
 set bottom2 = $&bottom2
 set bottom3 = $&bottom3
@@ -176,7 +180,8 @@ if $forward gt well_forward_max_v
   let well_forward_max_v = $forward
 end
 
-* supply power and the local rail over the settled run
+* supply power and the local rail over the settled run, and the rail
+* before the clock starts in the first run
 meas tran supply_avg avg i(vsupply) from=7.02u to=8.02u
 let power_uw = -supply_avg*v(vdd)[length(time)-1]*1e6
 let index = vector(length(time))
@@ -224,6 +229,7 @@ echo "well_forward_max_v = $&well_forward_max_v"
 echo "power_uw = $&power_uw"
 echo "vddl_drop_max_mv = $&vddl_drop_max_mv"
 echo "vddl_drop_min_mv = $&vddl_drop_min_mv"
+echo "vddl_idle_drop_mv = $vddl_idle_drop_mv"
 echo "sequence_margin_ns = $&sequence_margin_ns"
 
 * operating source voltages of the native diodes in the last transfer

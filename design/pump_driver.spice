@@ -42,6 +42,10 @@ XQ1A_NL MID1N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.
 XQ1A_PS MID1 T MID1P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQ1A_PL MID1P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XQ1A_C VSS MID1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1.2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* T has a sharp edge, so the limiter nodes of this first stage are loaded
+* against the switch gate kick
+XQ1A_CN VSS MID1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XQ1A_CP VSS MID1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ1B_NS TAP1 MID1 TAP1N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ1B_NL TAP1N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ1B_PS TAP1 MID1 TAP1P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
