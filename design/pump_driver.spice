@@ -90,8 +90,9 @@ XQ4B_C VSS TAP4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=
 
 * fifth pair, output switch opening to S1 closed
 * This guard covers the level shifter opening the output switch at VOUT
-* near 5 V at ss_cold. At low VOUT during start-up the shifter is slower
-* and S1 may close first, which costs ramp time but cannot stall.
+* near 5 V at ss_cold. Below about 2 V of VOUT the shifter is slower and S1
+* can close first, which costs some charge on each start-up transfer. The
+* shifter opens the switch reliably from about 1.2 V at ss_cold.
 XQ5A_NS MID5 TAP4 MID5N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ5A_NL MID5N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ5A_PS MID5 TAP4 MID5P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26

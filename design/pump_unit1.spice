@@ -29,6 +29,14 @@ XM6 G SW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=2.0 as=2.0 pd=5 
 * a MOS capacitor because a MIM this small cannot be drawn.
 XCN B SW B VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=1 nf=1 ad=0.75 as=0.75 pd=2.5 ps=2.5
 
+* C2 bottom load
+* S1 opening and the S2 gate falling both dump charge on B while C2 floats,
+* and B has little capacitance of its own. This MIM to VSS holds the kick
+* above -0.3 V. It is charged from VDD through S2 on each transfer, so it
+* costs supply charge only, and only unit 1, whose B swings to VDD alone,
+* carries one.
+XCB B VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; about 55 fF
+
 * estimated wire load, with the MIM bottom plates on PH and B
 CWP PH VSS 60f
 CWA A VSS 5f
