@@ -23,16 +23,30 @@ XNA INN VDDL VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1
 XPD INN VDDL VREF VDDL sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of the idle INP gate
 XND INN VSS VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of the idle INP gate
 
-* Latch kickback flows through the source resistance of whichever input is selected. With nothing
-* here the trip point moved by about 1.5 mV between CAL high and CAL low, and by over 1 mV at ff_hot
-* between the 1k reference and the tap with its 1 pF. These capacitors hold both comparator inputs
-* over the decision, so the trip point no longer depends on the source behind the mux.
-* Note that INP dumps about 0.6 pC onto the tap when CAL falls, while the tap is still near 0 V.
-XCINP INP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; about 0.5 pF
-XCINN INN VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; same as XCINP
+* hold capacitors
+* Latch kickback flows through the source resistance of whichever input is selected, so each
+* source node carries 0.5 pF and the trip point does not depend on the source behind the mux.
+* They sit on TAP and VREF, not on INP and INN, because a capacitor on INP charged to VREF
+* during calibration dumped 0.6 pC on the tap when CAL fell.
+XCTAP TAP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; one unit of the divider's lower side
+XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; same as XCTAP
+
+* tap clamp until VDDL is up
+* With VREF present and VDDL still low, the PMOS gates above conduct and charge the tap from
+* VREF. HOLD follows VREF while VDDL is low and the clamp holds TAP at ground. The pull-down
+* stack releases it near two thresholds of VDDL, when the TAP gate is already off, and the
+* inverter then latches HOLD low.
+XPH hold VDDL VREF VREF sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; holds HOLD near VREF against the stack at low VDDL
+XNH hold VDDL hmid VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, wins only once XPH is off
+XNHD hmid hmid VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; diode raises the release point
+XPK holdb hold VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNK holdb hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNL hold holdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; keeper, holds HOLD at 0 V
+XNC TAP hold VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; beats the two PMOS gates from VREF, long for low leakage
 
 * estimated wire load
 Cwinp INP VSS 2f
 Cwinn INN VSS 2f
+Cwhold hold VSS 1f
 
 .ends cal_mux

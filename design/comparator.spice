@@ -56,18 +56,58 @@ XSN4 seln4 trimb4 TRIM6 VDDL VSS comparator_nor2
 XSN5 seln5 trimb5 TRIM6 VDDL VSS comparator_nor2
 
 * control line drivers
-XDP0 selp0 ctlp0 VDDL VSS comparator_inv
-XDP1 selp1 ctlp1 VDDL VSS comparator_inv
-XDP2 selp2 ctlp2 VDDL VSS comparator_inv
-XDP3 selp3 ctlp3 VDDL VSS comparator_inv
-XDP4 selp4 ctlp4 VDDL VSS comparator_inv
-XDP5 selp5 ctlp5 VDDL VSS comparator_inv
-XDN0 seln0 ctln0 VDDL VSS comparator_inv
-XDN1 seln1 ctln1 VDDL VSS comparator_inv
-XDN2 seln2 ctln2 VDDL VSS comparator_inv
-XDN3 seln3 ctln3 VDDL VSS comparator_inv
-XDN4 seln4 ctln4 VDDL VSS comparator_inv
-XDN5 seln5 ctln5 VDDL VSS comparator_inv
+* The drain nodes swing the full rail at every precharge and kick the lines through the
+* varactors, and a select node driving a single gate was pulled 0.1 V below ground as the
+* decode switched. Four drivers in parallel on every line hold both to a few tens of
+* millivolts, and every line keeps the same source impedance.
+XDP0A selp0 ctlp0 VDDL VSS comparator_inv
+XDP0B selp0 ctlp0 VDDL VSS comparator_inv
+XDP0C selp0 ctlp0 VDDL VSS comparator_inv
+XDP0D selp0 ctlp0 VDDL VSS comparator_inv
+XDP1A selp1 ctlp1 VDDL VSS comparator_inv
+XDP1B selp1 ctlp1 VDDL VSS comparator_inv
+XDP1C selp1 ctlp1 VDDL VSS comparator_inv
+XDP1D selp1 ctlp1 VDDL VSS comparator_inv
+XDP2A selp2 ctlp2 VDDL VSS comparator_inv
+XDP2B selp2 ctlp2 VDDL VSS comparator_inv
+XDP2C selp2 ctlp2 VDDL VSS comparator_inv
+XDP2D selp2 ctlp2 VDDL VSS comparator_inv
+XDP3A selp3 ctlp3 VDDL VSS comparator_inv
+XDP3B selp3 ctlp3 VDDL VSS comparator_inv
+XDP3C selp3 ctlp3 VDDL VSS comparator_inv
+XDP3D selp3 ctlp3 VDDL VSS comparator_inv
+XDP4A selp4 ctlp4 VDDL VSS comparator_inv
+XDP4B selp4 ctlp4 VDDL VSS comparator_inv
+XDP4C selp4 ctlp4 VDDL VSS comparator_inv
+XDP4D selp4 ctlp4 VDDL VSS comparator_inv
+XDP5A selp5 ctlp5 VDDL VSS comparator_inv
+XDP5B selp5 ctlp5 VDDL VSS comparator_inv
+XDP5C selp5 ctlp5 VDDL VSS comparator_inv
+XDP5D selp5 ctlp5 VDDL VSS comparator_inv
+XDN0A seln0 ctln0 VDDL VSS comparator_inv
+XDN0B seln0 ctln0 VDDL VSS comparator_inv
+XDN0C seln0 ctln0 VDDL VSS comparator_inv
+XDN0D seln0 ctln0 VDDL VSS comparator_inv
+XDN1A seln1 ctln1 VDDL VSS comparator_inv
+XDN1B seln1 ctln1 VDDL VSS comparator_inv
+XDN1C seln1 ctln1 VDDL VSS comparator_inv
+XDN1D seln1 ctln1 VDDL VSS comparator_inv
+XDN2A seln2 ctln2 VDDL VSS comparator_inv
+XDN2B seln2 ctln2 VDDL VSS comparator_inv
+XDN2C seln2 ctln2 VDDL VSS comparator_inv
+XDN2D seln2 ctln2 VDDL VSS comparator_inv
+XDN3A seln3 ctln3 VDDL VSS comparator_inv
+XDN3B seln3 ctln3 VDDL VSS comparator_inv
+XDN3C seln3 ctln3 VDDL VSS comparator_inv
+XDN3D seln3 ctln3 VDDL VSS comparator_inv
+XDN4A seln4 ctln4 VDDL VSS comparator_inv
+XDN4B seln4 ctln4 VDDL VSS comparator_inv
+XDN4C seln4 ctln4 VDDL VSS comparator_inv
+XDN4D seln4 ctln4 VDDL VSS comparator_inv
+XDN5A seln5 ctln5 VDDL VSS comparator_inv
+XDN5B seln5 ctln5 VDDL VSS comparator_inv
+XDN5C seln5 ctln5 VDDL VSS comparator_inv
+XDN5D seln5 ctln5 VDDL VSS comparator_inv
 
 * trim varactors, binary weighted by finger count
 * A unit is an NMOS gate on the drain node with source and drain on a control line. The control
@@ -100,6 +140,9 @@ Cwcmp CMP VSS 2f
 .subckt comparator_nor2 Y A B VDDL VSS
 XP1 mid A VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42
 XP2 Y B mid VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71
+* When both inputs rise together, mid is left floating and their overlap charge kicked it
+* 0.23 V above VDDL. A gate capacitor on mid holds the kick to a few tens of millivolts.
+XCM VSS mid VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 9 fF, inverted while mid is high
 XN1 Y A VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XN2 Y B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends comparator_nor2
