@@ -113,15 +113,20 @@ let stack3 = v(xcore.top3)[last]
 * from the final VOUT extrapolated from three equally spaced samples of
 * the run before, with the stack nodes as that run left them, and the
 * search stops once VOUT moves less than 0.1 mV over its last 10 cycles.
+* Samples that do not shrink geometrically (ripple, or a run that is
+* already settled) give no extrapolation, and the next run continues
+* from where the last one ended.
 set runs = 0
 repeat 4
-  let bend = $early + $late - 2*$middle
-  let final = $late
-  if abs(bend) gt 1e-6
-    let final = ($early*$late - $middle*$middle)/bend
+  let ratio = 0
+  if abs($middle - $early) gt 1e-6
+    let ratio = ($late - $middle)/($middle - $early)
   end
-  if abs(final - $late) gt 0.5
-    let final = $late
+  let final = $late
+  if ratio gt 0
+    if ratio lt 0.9
+      let final = $late + ($late - $middle)*ratio/(1 - ratio)
+    end
   end
   let count = $runs + 1
   set runs = $&count
