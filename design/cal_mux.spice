@@ -24,12 +24,24 @@ XPD INN VDDL VREF VDDL sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 XND INN VSS VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; copy of the idle INP gate
 
 * hold capacitors
-* Latch kickback flows through the source resistance of whichever input is selected, so each
-* source node carries 0.5 pF and the trip point does not depend on the source behind the mux.
-* They sit on TAP and VREF, not on INP and INN, because a capacitor on INP charged to VREF
-* during calibration dumped 0.6 pC on the tap when CAL fell.
-XCTAP TAP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; one unit of the divider's lower side
-XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; same as XCTAP
+* Latch kickback flows through the source resistance of whichever input is selected, so both
+* inputs carry 0.5 pF and the trip point does not depend on the source behind the mux. The INP
+* capacitor goes to TAP, not to ground. A capacitor to ground charged to VREF during calibration
+* dumped 0.6 pC on the tap when CAL fell, and one to TAP is only shorted.
+XCINP INP TAP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; about 0.5 pF
+XCINN INN VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; same as XCINP
+
+* tap load
+* Eight units of the divider's lower side sit here, so that the INP capacitor sees a stiff TAP
+* whatever drives it, in both positions of the mux.
+XCT1 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCT2 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCT3 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCT4 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCT5 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCT6 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCT7 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCT8 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * tap clamp until VDDL is up
 * With VREF present and VDDL still low, the PMOS gates above conduct and charge the tap from
@@ -44,9 +56,19 @@ XNK holdb hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=
 XNL hold holdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; keeper, holds HOLD at 0 V
 XNC TAP hold VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; beats the two PMOS gates from VREF, long for low leakage
 
+* tap clamp during a cold calibration
+* While CAL is high, INP follows VREF and the INP capacitor would carry any movement of the
+* reference onto the tap. COLD rises with CAL unless the tap is already up (a second enable
+* in regulation), and then holds the tap at ground until CAL falls.
+XPCO cold calb VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, loses to XNCT once the tap is above a threshold
+XNCO cold calb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNCT cold TAP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNCC TAP cold VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XNC
+
 * estimated wire load
 Cwinp INP VSS 2f
 Cwinn INN VSS 2f
 Cwhold hold VSS 1f
+Cwcold cold VSS 1f
 
 .ends cal_mux

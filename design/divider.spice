@@ -35,9 +35,9 @@ XRL5  nl4  nl5  VSS  sky130_fd_pr__res_xhigh_po w=0.69 l=304
 XRL6  nl5  VSS  VSS  sky130_fd_pr__res_xhigh_po w=0.69 l=304
 
 * speed-up pair
-* One 16 um x 16 um MIM unit throughout, the same unit as the hold capacitor that cal_mux
-* places on TAP. The upper side has 6 units and the lower 18, which with the mux unit gives
-* the string ratio of 6 to 19, so the ratio holds at every cap corner.
+* One 16 um x 16 um MIM unit throughout, the same unit as the eight that cal_mux places on
+* TAP. The upper side has 6 units and the lower 11, which with the mux units gives the string
+* ratio of 6 to 19, so the ratio holds at every cap corner.
 XCU1  VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCU2  VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCU3  VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=16 l=16
@@ -55,13 +55,6 @@ XCL8  TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCL9  TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCL10 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 XCL11 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCL12 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCL13 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCL14 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCL15 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCL16 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCL17 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
-XCL18 TAP  VSS sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * estimated wire load
 Cwire_vout VOUT VSS 5f
