@@ -7,23 +7,43 @@
 XMO TOP GATE VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 nf=2 ad=3 as=6 pd=7 ps=16 ; 6x the W/L of unit 2 S2
 
 * well switch
-* The output device well follows the higher of TOP and VOUT, so neither
-* junction to the well is forward biased while the channel is off.
+* The pair holds the well at the higher of TOP and VOUT once they differ by
+* a threshold. Closer than that the well floats and keeps the highest TOP it
+* has seen, which covers the idle phase of start-up.
 XMW1 WELL VOUT TOP WELL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=1 as=1 pd=5 ps=5 ; charges only the well
 XMW2 WELL TOP VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=1 as=1 pd=5 ps=5 ; charges only the well
+
+* well tie during a transfer
+* While the switch conducts, TOP and VOUT are never a threshold apart, so the
+* pair is off while VOUT climbs and the drain junction would lead the well.
+* The series tie connects the well to TOP only while GATE and OGB are both
+* low. OGB opens it between transfers at low VOUT, where GATE cannot rise
+* and the tie would drain the held well. Both devices are weak, so the well
+* stays near VOUT while closing the switch pulls the floating TOP up to VOUT,
+* and XMW3 adds little gate charge.
+XMW3 WELL GATE TIE WELL sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=1 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; a few uA at 2.5 V of VOUT is enough
+XMW4 TIE OGB TOP WELL sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3
+
+* well clamp at low voltage
+* No PMOS conducts while TOP is under a threshold, as it is during the
+* supply ramp and the first transfers. A native NMOS diode from TOP keeps
+* the well within its own threshold of TOP there. It is off, with
+* its gate on its source, whenever the well is above TOP.
+XMWN TOP TOP WELL VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=0.9 nf=1 ad=2 as=2 pd=9 ps=9 ; minimum native L, no gate charge from VOUT
 
 * level shifter from VOUT
 * A load sees the full VOUT of gate drive while a pull-down sees only VDD,
 * so the loads are long. Weak loads also keep the crowbar charge drawn from
 * VOUT small.
 XMP1 GATE GATEB VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3 ; opens the switch from VOUT = 1.4 V at the slow corner
-XMP2 GATEB GATE VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3 ; GATEB is light, weakest load
+XMP2 GATEB GATE VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; only holds MP1 off, minimum width halves its crowbar against MN2
 XMN1 GATE OG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=2 as=2 pd=9 ps=9 ; beats MP1 up to 7 V of VOUT, slow enough not to kick GATEB
 XMN2 GATEB OGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 nf=1 ad=0.75 as=0.75 pd=4 ps=4 ; beats the weak MP2
 
 * estimated wire load, the well includes its junction to the substrate
 CWG GATE VSS 5f
 CWGB GATEB VSS 3f
+CWTI TIE VSS 1f
 CWW WELL VSS 30f
 CWT TOP VSS 5f
 .ends pump_out
