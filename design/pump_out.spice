@@ -29,7 +29,7 @@ XMW4 TIE OGB TOP WELL sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.5 as=0.5 pd
 * supply ramp and the first transfers. A native NMOS diode from TOP keeps
 * the well within its own threshold of TOP there. It is off, with
 * its gate on its source, whenever the well is above TOP.
-XMWN TOP TOP WELL VSS sky130_fd_pr__nfet_05v0_nvt W=8 L=0.9 nf=2 ad=2 as=4 pd=9 ps=18 ; minimum native L, width costs no charge from VOUT
+XMWN TOP TOP WELL VSS sky130_fd_pr__nfet_05v0_nvt W=16 L=0.9 nf=4 ad=4 as=6 pd=10 ps=21 ; minimum native L, width costs no charge from VOUT
 
 * level shifter from VOUT
 * A load sees the full VOUT of gate drive while a pull-down sees only VDD,
