@@ -132,6 +132,7 @@ Cwdn dn VSS 2f
 Cwop outp VSS 1f
 Cwon outn VSS 1f
 Cwcmp CMP VSS 2f
+Cwqd qdummy VSS 2f
 
 * unit varactor size
 .param wu=0.42 lu=0.15 au=0.12 pu=1.42
