@@ -12,6 +12,13 @@ Rsrc src vout 100
 
 Xdut vout tap 0 divider
 
+* second divider, with VOUT already near 1.2 V through calibration, as the idle stack leaves it
+* at ff_hot, then the same ramp from there, reaching 5.0 V at 12.4 us
+Vsrc_idle src_idle 0 PWL(0 0 0.3u 1.2 1.4u 1.2 2.4u 1.773 3.4u 2.262 4.4u 2.709 5.4u 3.118
++ 6.4u 3.491 7.4u 3.833 8.4u 4.145 9.4u 4.430 10.4u 4.690 12.4u 5.0)
+Rsrc_idle src_idle vout_idle 100
+Xdut_idle vout_idle tap_idle 0 divider
+
 * local rail and reference
 Vvddl vddl 0 {vdd - 0.08}
 Vref vref_src 0 1.2
@@ -20,6 +27,7 @@ Rref vref_src vref 1k
 * CAL from a kit buffer, as the logic drives it
 Vcal cal_src 0 PWL(0 {vdd - 0.08} 1u {vdd - 0.08} 1.001u 0 47u 0 47.001u {vdd - 0.08} 50.3u {vdd - 0.08} 50.301u 0)
 Xcalbuf cal_src 0 0 vddl vddl cal sky130_fd_sc_hd__buf_1
+Xcalbuf_idle cal_src 0 0 vddl vddl cal_idle sky130_fd_sc_hd__buf_1
 
 * comparator clocked at 10 MHz, trim at zero
 Vclk clk_src 0 PULSE(0 {vdd - 0.08} 50n 1n 1n 49n 100n)
@@ -29,6 +37,10 @@ Xmux vddl 0 tap vref cal inp inn cal_mux
 Xcmp vddl 0 clk inp inn tz tz tz tz tz tz tz cmp comparator
 Xload cmp 0 0 vddl vddl cmpbuf sky130_fd_sc_hd__buf_1
 Cload cmpbuf 0 10f
+Xmux_idle vddl 0 tap_idle vref cal_idle inp_idle inn_idle cal_mux
+Xcmp_idle vddl 0 clk inp_idle inn_idle tz tz tz tz tz tz tz cmp_idle comparator
+Xload_idle cmp_idle 0 0 vddl vddl cmpbuf_idle sky130_fd_sc_hd__buf_1
+Cload_idle cmpbuf_idle 0 10f
 
 .option num_threads=1
 .tran 1n 53u 0 0.5n uic
@@ -39,6 +51,7 @@ run
 
 * tap error referred to VOUT
 let error = (v(tap)/0.24 - v(vout))*1000
+let error_idle = (v(tap_idle)/0.24 - v(vout_idle))*1000
 
 * ramp at 4.5, 4.9 and 5.0 V, then 300 ns, 1 us and 6 us after it
 meas tran ramp_4v5_mv find error at=11.67u
@@ -62,8 +75,16 @@ meas tran overshoot_5v0_mv find error at=46u
 meas tran reenable_300n_mv find error at=51.1u
 meas tran reenable_1u_mv find error at=51.8u
 
+* start from 1.2 V, 300 ns and 1 us after CAL falls, then the ramp at 4.5 and 5.0 V and after it
+meas tran idle_300n_mv find error_idle at=1.3u
+meas tran idle_1u_mv find error_idle at=2u
+meas tran idle_4v5_mv find error_idle at=10.67u
+meas tran idle_5v0_mv find error_idle at=12.4u
+meas tran idle_ramp_300n_mv find error_idle at=12.7u
+meas tran idle_ramp_1u_mv find error_idle at=13.4u
+
 let worst = 0
-foreach name ramp_4v5_mv ramp_4v9_mv ramp_5v0_mv ramp_300n_mv ramp_1u_mv ramp_6u_mv step_up_300n_mv step_up_1u_mv step_down_300n_mv step_down_1u_mv overshoot_5v1_mv overshoot_5v0_mv reenable_300n_mv reenable_1u_mv
+foreach name idle_300n_mv idle_1u_mv idle_4v5_mv idle_5v0_mv idle_ramp_300n_mv idle_ramp_1u_mv ramp_4v5_mv ramp_4v9_mv ramp_5v0_mv ramp_300n_mv ramp_1u_mv ramp_6u_mv step_up_300n_mv step_up_1u_mv step_down_300n_mv step_down_1u_mv overshoot_5v1_mv overshoot_5v0_mv reenable_300n_mv reenable_1u_mv
   if abs($name) > worst
     let worst = abs($name)
   end

@@ -56,19 +56,9 @@ XNK holdb hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=
 XNL hold holdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; keeper, holds HOLD at 0 V
 XNC TAP hold VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; beats the two PMOS gates from VREF, long for low leakage
 
-* tap clamp during a cold calibration
-* While CAL is high, INP follows VREF and the INP capacitor would carry any movement of the
-* reference onto the tap. COLD rises with CAL unless the tap is already up (a second enable
-* in regulation), and then holds the tap at ground until CAL falls.
-XPCO cold calb VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; weak, loses to XNCT once the tap is above a threshold
-XNCO cold calb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNCT cold TAP VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XNCC TAP cold VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XNC
-
 * estimated wire load
 Cwinp INP VSS 2f
 Cwinn INN VSS 2f
 Cwhold hold VSS 1f
-Cwcold cold VSS 1f
 
 .ends cal_mux
