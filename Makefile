@@ -74,26 +74,31 @@ test: all
 	[ $$failed -eq 0 ]
 
 # Each bench once at each crossing corner, outside CI (benches/crossings.toml).
-# Benches run side by side, corners one after another, since signoff keeps one
-# run folder a bench. Results are in build/crossings, failures too.
+# Every run has its own folder, so all of them can run side by side; the
+# whole-circuit runs are the longest and come first. Results, failures too,
+# are in build/crossings/summary.txt.
 CROSSING_CORNERS := ss_hv_cold ff_lv_hot ss_cold_low_rc ff_hot_high_rc
-CROSSING_BENCHES := top pump_open pump_startup divider local_rail_drop clock_in_edge comparator_decide
-CROSSING_LOGS    := $(CROSSING_BENCHES:%=$(BUILD)/crossings/%.log)
-CROSSING_JOBS    ?= 4
+CROSSING_BENCHES := top pump_open pump_startup driver_sequence pump_out_edge \
+                    divider_track divider_startup divider_ratio local_rail_drop \
+                    clock_in_edge comparator_decide
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(BUILD)/crossings/$(bench).$(corner).out))
+CROSSING_JOBS    ?= 8
 
 crossings: all
-	@rm -f $(CROSSING_LOGS)
-	@$(MAKE) -s -j$(CROSSING_JOBS) $(CROSSING_LOGS)
-	@cat $(CROSSING_LOGS) > $(BUILD)/crossings/summary.txt
+	@rm -rf $(BUILD)/crossings
+	@$(MAKE) -s -k -j$(CROSSING_JOBS) $(CROSSING_RUNS) || true
+	@for run in $(CROSSING_RUNS); do \
+	    name=$$(basename $$run .out); \
+	    grep -E "^[a-z_0-9]+ [a-z_0-9]+: |^row " $$run || echo "$$name printed no figures"; \
+	    tail -n 1 $$run.status; \
+	 done > $(BUILD)/crossings/summary.txt
 	@cat $(BUILD)/crossings/summary.txt
 
-$(BUILD)/crossings/%.log:
+$(BUILD)/crossings/%.out:
 	@mkdir -p $(BUILD)/crossings
-	@for corner in $(CROSSING_CORNERS); do \
-	    signoff sim benches/crossings.toml $* --corner $$corner > $(BUILD)/crossings/$*.$$corner.out 2>&1; \
-	    echo "$* $$corner exit $$?" >> $@; \
-	    grep -E "^$* |^row " $(BUILD)/crossings/$*.$$corner.out >> $@ || echo "$* $$corner printed no figures" >> $@; \
-	done
+	@bench=$$(echo $* | cut -d. -f1); corner=$$(echo $* | cut -d. -f2); \
+	 signoff sim benches/crossings.toml $$bench --corner $$corner --out $(BUILD)/crossings/run.$* > $@ 2>&1; \
+	 echo "$* exit $$?" > $@.status
 
 clean:
 	rm -rf $(COSIM) $(RTL_TEST) $(BUILD)/save $(BUILD)/logs $(BUILD)/crossings

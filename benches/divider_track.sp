@@ -42,6 +42,11 @@ Xcmp_idle vddl 0 clk inp_idle inn_idle tz tz tz tz tz tz tz cmp_idle comparator
 Xload_idle cmp_idle 0 0 vddl vddl cmpbuf_idle sky130_fd_sc_hd__buf_1
 Cload_idle cmpbuf_idle 0 10f
 
+* The rail and reference are up from t = 0, as after the power-up clamp has
+* released, so the mux inputs start at VREF. Starting them at 0 V instead
+* kicked both taps through the INP hold capacitor.
+.ic v(vref)=1.2 v(inp)=1.2 v(inn)=1.2 v(inp_idle)=1.2 v(inn_idle)=1.2
+
 .option num_threads=1
 .tran 1n 53u 0 0.5n uic
 

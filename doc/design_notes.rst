@@ -1,8 +1,10 @@
 Design notes
 ============
 
-Failures met while the first cut was built, each with its cause and the fix
-that the circuit or bench now carries.
+Failures met while the circuit was built, each with its cause and the fix
+that the circuit or bench now carries. The first cut's notes come first in
+each section, then those of the second revision, which made the circuit hold
+at the crossings of the supply, temperature and passives ranges.
 
 Pump
 ----
@@ -58,6 +60,57 @@ Output well held the transfer peak
    transfers, so the drain-to-well junction conducted at 0.72 V on every
    start-up transfer. The leak was taken out again, since that junction is
    the emitter of a substrate PNP. The stress is still open.
+
+Transfer window on a poly RC
+   The window and guard taps ended on res_xhigh_po against MIM, which
+   follows the passives corners and has no temperature coefficient in
+   ngspice. At ff, 1.62 V, 85 C with low passives the tap node reached
+   -6e5 V and the pump stopped. The taps are now one chain of
+   current-starved inverters with MOS loads, started by the decision latch,
+   so every delay follows the device corners (about 2 to 1 from ss_cold to
+   ff_hot).
+
+VDDL sag from the driver
+   The RC taps drove long inverters with slow edges. Their crowbar current
+   and the predrivers took 1.35 pC a transfer from VDDL at ss_cold, which
+   the 16 kohm feed turned into 0.22 V of sag. With sharp taps that toggle
+   only on a transfer and an 8 kohm feed, VDDL stays 86 to 119 mV under VDD
+   at ss_cold with the pump at full rate.
+
+C2 discharged through the output stage
+   At ss_cold each C2 lost about 0.8 V a transfer. The output switch passed
+   about 0.7 pC, of which VOUT kept 0.19 pC, and the rest went to the level
+   shifter and the switch's own gate. C2 is now 1.6 pF and C1 3.2 pF, and
+   the settled open-loop VOUT at ss_cold rose from 5.56 V (ideal rail) to
+   5.90 V (real rail).
+
+Settling by restart
+   pump_open restarted with the stack nodes at fixed guesses, which pushed
+   VOUT up by about 17 mV at each start, so the extrapolation never closed.
+   A nearly linear run divided by a tiny curvature and jumped 30 mV. Each
+   run now starts from the stack voltages that the last one ended with, and
+   extrapolates only when the samples shrink geometrically.
+
+PH sag after S1 closes
+   PH drops to about 1.38 V for 8 ns at ss_cold while D2 recharges C2. That
+   is load current on the stage, not an edge, and stays above half the
+   supply.
+
+Kicks past VDDL in the driver
+   The NOR stack middle TM rose 0.21 V above VDDL, and CLKB reached
+   2.016 V at ss, 1.98 V, -20 C. Both now carry MOS loads, as do the first
+   sequencer stage's limiter nodes.
+
+Unit 1 C2 bottom
+   Without a canceller the bottom of unit 1 reached -0.30 V, and a MOS
+   canceller alone recovered only 3 mV, because S1's channel charge lands on
+   B as S1G falls, before SW rises. A 55 fF MIM from B1 to VSS holds it at
+   -0.207 V at ss_cold.
+
+Kick cancellers too small to draw
+   The MIM kick cancellers of 0.6 to 1.4 um were below the smallest MIM
+   that the kit's generator draws (2 um). They are now 5 V NMOS gate
+   capacitors.
 
 Comparator and rail
 -------------------
@@ -130,11 +183,63 @@ Overshoot at READY
 Tap charged at power-up
    With VREF present at full value while VDD ramped, the input mux passed
    charge onto the tap before its gates were defined, and the tap started
-   0.77 V high with a 12 us time constant. The whole-circuit bench now ramps
-   VREF with the supply, as an on-chip reference does.
+   0.77 V high with a 12 us time constant. The first cut ramped VREF with
+   the supply in the whole-circuit bench. In the whole circuit at ff_hot
+   with VREF present from t = 0, READY then rose with VOUT at 3.2 V.
+   cal_mux now clamps the tap to ground while VDDL is low, and the
+   whole-circuit bench keeps VREF at full value from t = 0.
+
+Tap lag from the string's substrate capacitance
+   With every strip on the substrate, their capacitance (about 21 fF a
+   strip) drew current from the tap during a ramp. The oversized upper
+   capacitor of the first cut balanced that at one ramp rate and one
+   passives corner only, and the tap error was +78 mV at VOUT = 4.9 V at
+   ff, 1.98 V, 85 C with high passives. The upper 14 strips now lie on an
+   n-well tied to VOUT, so their substrate current feeds the string as the
+   lower strips load it.
+
+Hold charge dumped on the tap
+   The INP hold capacitor to ground sat at VREF during calibration and
+   dumped 0.6 pC on the tap when CAL fell. Moving both hold capacitors to
+   the source side removed the dump, but the trimmed offset then reached
+   4 mV at tt, because the kickback then depended on the mux position. The
+   INP capacitor now goes from INP to TAP, so CAL falling only shorts it.
+
+Speed-up ratio drifting with the cap corner
+   Trim units of other sizes than the 16 um unit change the share of
+   perimeter capacitance between corners. One 16 um unit is used
+   throughout.
+
+Tap clamp sizing
+   The first power-up clamp, with a weak PMOS pull-up, reached only 0.57 V
+   and let the tap rise to 0.26 V. A W = 1 um pull-up, an L = 1 um
+   two-threshold pull-down, a keeper and a W = 2 um clamp now hold it, with
+   release at a VDDL of about 1.3 V.
+
+Clamp through a cold calibration
+   A second clamp held the tap at ground while CAL was high and the tap was
+   low. At ff_hot VOUT creeps to about 1.2 V before PUMP_EN, because the
+   idle stack charges it through the output switch while the level shifter
+   has no supply. The tap then started about 0.5 V (VOUT-referred) low when
+   CAL fell, lagged through the ramp, and VOUT overshot to 5.47 V. That
+   clamp was taken out again.
 
 Logic and tools
 ---------------
+
+Balanced latch held by the solver
+   gear with a 4 ns maximum step held the StrongARM outputs equal through
+   whole evaluations at ff_hot. The whole-circuit bench now has two
+   unconnected pulse sources whose breakpoints restart the solver with short
+   steps over the first 8.5 ns of every evaluation, and counts the decisions
+   still unresolved 10 ns after the edge. Decisions before the sign vote
+   are exact ties of equal inputs, which the state machine does not read,
+   and are not counted.
+
+One run folder a bench
+   signoff sim empties a bench's folder for each run, so two corners of one
+   bench run side by side only with --out, and a stress scan reads the
+   record straight after its run.
 
 1.8 V devices past the local rail
    The whole-circuit run puts 2.07 V on 1.8 V devices at tt and 2.18 V at
