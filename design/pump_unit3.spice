@@ -29,6 +29,16 @@ XM6 G SW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.25 as=0.25 p
 * a MOS capacitor because a MIM this small cannot be drawn.
 XCN B SW B VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 nf=1 ad=0.25 as=0.25 pd=1.5 ps=1.5
 
+* C2 bottom clamp
+* Below about 1.2 V of VOUT the output switch conducts in idle, so TOP sits
+* above VOUT and falls to it once the switch closes, and the floating C2
+* bottom follows it under ground before S2 conducts. This native device,
+* with its gate on VSS, conducts from about 0.2 V under ground, ahead of the
+* S1 drain junction, and is off while B is at or above ground. L is 1.5
+* because shorter channels leak far more from B at TOP2 during transfers at
+* the fast corner.
+XCL B VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=24 L=1.5 nf=2 ad=6 as=12 pd=25 ps=50 ; holds B above -0.3 V at ff, 1.98 V, 85 C, high RC
+
 * estimated wire load, with the MIM bottom plates on PH and B
 CWP PH VSS 60f
 CWA A VSS 5f
