@@ -148,6 +148,36 @@ No VDDL drop before the clock starts
    A bleed of three stacked diode-connected NMOS now draws 4.8 uA at ff_hot
    and almost nothing at ss_cold.
 
+NOR middle nodes kicked by inputs rising together
+   The middle node of a NOR's PMOS stack reached 2.13 V at ff_hot when both
+   inputs rose. A 9 fF NMOS gate capacitor on every middle node holds it.
+
+Trim lines kicked by the drain precharge
+   With one minimum driver a line, the drain node precharge kicked the
+   control lines and pulled the select nodes 0.1 V below ground, which put
+   2.06 V on a line driver. Every line now has four drivers.
+
+Unloaded dummy inverter
+   The dummy output on q had no load, and its Miller kick put 1.98 V on its
+   NMOS. It now carries the same 2 fF as CMP.
+
+Trim kick on the drain nodes (open)
+   A control line that rises while its drain node is near VDDL takes the
+   varactor's channel charge into that node. In the whole circuit the
+   search steps TRIM5 down and TRIM4 up about 0.8 ns after CLK falls, and
+   dn peaks 0.35 V above VDDL (2.255 V on the input device at ff_hot,
+   2.007 V at tt). The four line drivers make the edge too fast for the
+   minimum precharge device. Three attempts are recorded. Four drivers a
+   line cured the line kick but sharpened this one. A precharge device of
+   L = 1 um kept dn under VDDL for edges within 0.8 ns of the clock edge,
+   but a later edge then found dn already high and a weaker device to
+   absorb the kick (2.39 V at 3 ns, scratch deck at ff_hot). A slower decode
+   NOR left the line edge fast, because the four drivers still switch it.
+   From the kick charge of about 20 fC and a precharge device of about
+   3 kohm, a line edge of 2 ns or more would keep dn within 30 mV of VDDL,
+   so the next attempt is a slow line predriver that still holds the line
+   against the precharge kick.
+
 Command benches and the ngspice start-up file
    Without the start-up settings that signoff gives its own runs
    (ngbehavior=hsa), ngspice reports fatal BSIM parameters for the
@@ -247,8 +277,10 @@ One run folder a bench
    middle nodes of series PMOS stacks (the NOR latch and trim select gates in
    the comparator, the driver's AND gates) are kicked up to 0.28 V above
    VDDL, and weakly driven delay-chain nodes in the driver (GE1, GE2, the
-   decision latch keeper) 0.3 V below ground. This is not mended yet and the
-   stress_1v8 row stays open.
+   decision latch keeper) 0.3 V below ground. The driver's nodes were
+   mended with the timing chain of the second revision and the comparator's
+   as the notes under Comparator and rail give. The comparator's drain node
+   kick is still open.
 
 
 Unloaded buffer outputs
