@@ -107,6 +107,42 @@ Unit 1 C2 bottom
    B as S1G falls, before SW rises. A 55 fF MIM from B1 to VSS holds it at
    -0.207 V at ss_cold.
 
+Unit 3 C2 bottom under ground at start-up
+   Below about 1.2 V of VOUT the output switch leaks in idle, and D2 holds
+   TOP3 about 0.3 V above VOUT against it. When OG closes the switch, and
+   again when PH falls and stops D2, TOP3 drops to VOUT before S2 conducts,
+   and the floating C2 bottom follows it, to -0.32 V at tt and -0.50 V at
+   ff, 1.98 V, 85 C with high RC (pump_startup). The enlarged C2 made this
+   worse. A native NMOS with its gate and source on VSS (W = 24 um,
+   L = 1.5 um) now clamps B from about 0.2 V under ground, ahead of the S1
+   drain junction. L = 1 um leaked four times more from B at TOP2 at ff_hot.
+   The clamp's capacitance on B costs 55 to 60 mV of open-loop VOUT at the
+   slow corners.
+
+Output well behind VOUT in start-up transfers
+   While the switch conducts, TOP and VOUT stay within a threshold of each
+   other, so neither device of the well pair conducts and the well fell
+   behind VOUT (0.37 V at tt). A series tie to TOP, closed while GATE and
+   OGB are both low, now carries it. A tie gated by GATE alone also
+   conducted between transfers at low VOUT, where GATE cannot rise, and
+   drained the well (0.47 V), and a tie to VOUT gave 0.79 V. A strong tie
+   (W = 4 um) dragged the well 0.26 V under VOUT as closing the switch
+   pulled the floating TOP up, so the tie is minimum strength.
+
+Output well during the supply ramp
+   The diodes lift TOP to about 0.8 V while VOUT is at 0 V and no PMOS
+   conducts, which forward-biased the well junction at 0.62 V before the
+   pump ran. A native NMOS diode from TOP to the well (W = 16 um) clamps it
+   there. Its capacitance on TOP costs about 0.5 us of ramp at ss_cold.
+
+Charge drawn from VOUT
+   A well tie with its own level shifter added 0.12 pC a transfer, and at
+   ss_cold VOUT then never reached 5 V within 30 us. The shifter's MP2 is
+   now of minimum width, which saved about 0.035 pC a transfer. Lifting
+   GATE from OGB through a diode opened the switch from 0.36 V of VOUT, but
+   slowed the ramp and pulled the unit 3 C2 bottom to -0.51 V at tt, and was
+   not kept.
+
 Kick cancellers too small to draw
    The MIM kick cancellers of 0.6 to 1.4 um were below the smallest MIM
    that the kit's generator draws (2 um). They are now 5 V NMOS gate
