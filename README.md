@@ -2,11 +2,11 @@
 
 lilheap is a self-calibrating 5.00 V bias generator for the capacitive MEMS element of a sensor-interface chip that has only a 1.8 V rail. It is SKY130 analog IP and regulates VOUT at 5.00 V from a 1.62 to 1.98 V supply over -20 to 85 C, after a start-up calibration of its comparator.
 
-A switched Cockcroft-Walton pump of three doubler units charges a 50 pF MIM reservoir. Each unit charges its capacitors from VDD on one phase and is stacked in series on the other, and the top of the stack reaches VOUT through a PMOS switch whose gate is level-shifted from VOUT. A res_xhigh_po divider brings VOUT/4.17 to a StrongARM comparator, which compares it with the 1.2 V reference once a clock cycle. Its decision gates the next pump transfer (pulse skipping). At enable, the pump is held off, both comparator inputs are tied to the reference, and a small SystemVerilog state machine trims the comparator's offset with a binary-weighted capacitive array. It then releases the pump and raises READY once VOUT first reaches the regulation point.
+A switched Cockcroft-Walton pump of three doubler units charges a 50 pF MIM reservoir. Each unit charges its capacitors from VDD on one phase and is stacked in series on the other, and the top of the stack reaches VOUT through a PMOS switch whose gate is level-shifted from VOUT. A res_xhigh_po divider brings VOUT/4.17 to a StrongARM comparator, which compares it with the 1.2 V reference once a clock cycle. Its decision gates the next pump transfer (pulse skipping), which runs in the low half of the clock and is sequenced by gate delays, so that it ends well before the next decision. At enable, the pump is held off, both comparator inputs are tied to the reference, and a small SystemVerilog state machine trims the comparator's offset with a binary-weighted capacitive array. It then releases the pump and raises READY once VOUT first reaches the regulation point.
 
 ```
  CLKIN ─► clock_in ─► CLK ─┬──────────────► pump_driver ─phases─► pump_core ─► VOUT ─┬─ reservoir 50 pF
-                           │                      ▲ GO            (3 × pump_unit      ├─ 1 uA sensor load
+                           │                      ▲ GO            (pump_unit1..3      ├─ 1 uA sensor load
                            │                      │                + pump_out)        └─ divider ─► TAP
                            ▼                      │                                                  │
  EN, RST_N ─► clock_in ─► cal_fsm ── PUMP_EN ─► and2b ◄── CMP                                       ▼
@@ -45,14 +45,14 @@ The whole-circuit bench also prints the review figures. The ramp from PUMP_EN to
 
 | Block | Ports | Contents |
 |---|---|---|
-| pump_unit | VDD VSS PH S1G SW BASE TOP | C1, C2 (cap_mim_m3_1), native diodes D1 and D2, S1, S2 and its active-load inverter |
-| pump_out | TOP VOUT OG OGB VSS | output PMOS, its well switch and the level shifter from VOUT |
-| pump_core | VDD VSS PH S1G SW1 SW2 SW3 OG OGB VOUT | three pump_unit and one pump_out |
-| pump_driver | VDD VDDL VSS CLK GO PH S1G SW1 SW2 SW3 OG OGB | decision latch, sequencing taps, 5 V output stages |
-| local_rail | VDD VDDL VSS | kit resistor and MIM decoupling |
+| pump_unit1, pump_unit2, pump_unit3 | VDD VSS PH S1G SW BASE TOP | C1 (two 28 um MIM units) and C2 (one), native diodes D1 and D2, S1, S2 and its active-load inverter; one leaf cell a sizing, and unit 3 has a native clamp on its C2 bottom |
+| pump_out | TOP VOUT OG OGB VSS | output PMOS, its well switch, transfer tie and native clamp, and the level shifter from VOUT |
+| pump_core | VDD VSS PH S1G SW1 SW2 SW3 OG OGB VOUT | the three units and one pump_out |
+| pump_driver | VDD VDDL VSS CLK GO PH S1G SW1 SW2 SW3 OG OGB | decision latch, a chain of current-starved inverters that times the sequence, 5 V output stages |
+| local_rail | VDD VDDL VSS | 8 kohm kit resistor, three 30 um MIM units and a diode bleed |
 | reservoir | VOUT VSS | 50 pF of stacked MIM |
-| divider | VOUT TAP VSS | 25 equal res_xhigh_po segments and a MIM speed-up pair |
-| cal_mux | VDDL VSS TAP VREF CAL INP INN | transmission gates |
+| divider | VOUT TAP VSS | 25 equal res_xhigh_po segments, the upper 14 on an n-well tied to VOUT, and a speed-up pair of 16 um MIM units |
+| cal_mux | VDDL VSS TAP VREF CAL INP INN | transmission gates, hold capacitors and the tap clamp that holds TAP at ground until VDDL is valid |
 | comparator | VDDL VSS CLK INP INN TRIM6 ... TRIM0 CMP | StrongARM latch, SR latch, trim array |
 | clock_in | VDDL VSS CLKIN CLK | input buffer from VDD levels |
 | cal_fsm | clk rst_n en cmp, trim[6:0] cal pump_en ready | rtl/cal_fsm.sv |
@@ -62,7 +62,7 @@ Circuits are hand-written SPICE in design/, one block a file. Benches are plain 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Python 3 with NumPy and pytest (which `.ci/run` installs when missing), and the sky130A PDK under PDK_ROOT. signoff runs every bench at the typical, slow and fast corners and holds each figure to its limit in signoff/lilheap.limits.toml. The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, which is the state of this first cut.
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Python 3 with NumPy and pytest (which `.ci/run` installs when missing), and the sky130A PDK under PDK_ROOT. signoff runs every bench at the typical, slow and fast corners and holds each figure to its limit in signoff/lilheap.limits.toml (signoff/lilheap.toml) and, for the drawn pump core and driver, in signoff/lilheap_pump.limits.toml (signoff/lilheap_pump.toml, whose layouts are still to come). The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, which is the state of this revision.
 
 ## Running
 
@@ -76,4 +76,10 @@ Run the tests (the measurement tests, the state machine's testbench and `signoff
 
 ```
 make test
+```
+
+Run every block bench and the whole-circuit bench once at the four crossings of benches/crossings.toml, outside CI (about 45 minutes on 8 cores). The figures and each run's exit status land in build/crossings/summary.txt:
+
+```
+make crossings
 ```
