@@ -3,11 +3,16 @@ Design review
 
 The plan was reviewed before any design work, by reviewers who had only the
 requirements and the plan and who worked concrete cases through it by hand.
-A second reading of the plan added cases C1 to C3. Each finding below names
-its failing case, how much it matters, the fix that the circuit carries, and
-the bench or run that covers it. Figures are from the schematic, in the
-sign-off run of the first complete circuit; where a run has not been made
-yet, the entry says so.
+A second reading of the plan added cases C1 to C3. The first complete
+circuit was then read as netlists and waveforms and run again at the
+crossings of the supply, temperature and passives ranges, which added R8 to
+R15. Each finding below names its failing case, how much it matters, the fix
+that the circuit carries, and the bench or run that covers it. R1 to R7 and
+C1 to C3 give the figures of the first complete circuit's sign-off run. R8
+to R15 give those of the second revision: the sign-off run that .ci/run
+makes on a clean clone (schematic, tt, ss_cold and ff_hot) and the crossings
+run of make crossings (schematic), as each entry says. Where a run has not
+been made yet, the entry says so.
 
 .. list-table::
    :header-rows: 1
@@ -110,3 +115,90 @@ yet, the entry says so.
      - pump_open starts at 5.3 V, below the limit, so VOUT must rise past
        5.4 V under load to pass.
      - open_loop_vout row (pump_open at ss_cold), 5.563 V, met
+   * - R8
+     - pump_open fed VDDL from an ideal source and read 5.563 V at ss_cold,
+       while in the whole circuit the 16 kohm rail sagged to 1.30 V and the
+       ramp headed for 5.26 V. With the passives low it read 5.11 V.
+     - blocks open_loop_vout
+     - pump_open runs the pump through local_rail, clock_in and the kit
+       and2b gate, from a 50 ohm clock pad, and restarts until VOUT moves
+       less than 0.1 mV over 10 cycles. C1 is 3.2 pF and C2 1.6 pF, the
+       rail is fed through 8 kohm, and the driver's taps toggle only on a
+       transfer.
+     - open_loop_vout row (pump_open at ss_cold), 5.824 V settled in the
+       sign-off run; 5.501 V at ss, 1.62 V, -20 C with low passives
+       (crossings run)
+   * - R9
+     - The transfer window and guard taps ended on res_xhigh_po against
+       MIM, which moves with the passives corners and has no temperature
+       coefficient in ngspice. At ff, 1.62 V, 85 C with low passives the
+       tap node ran to -6e5 V and the pump stopped.
+     - blocks function
+     - The whole sequence is timed by one chain of current-starved
+       inverters with MOS loads, started by the decision latch. The driver
+       has no poly resistor.
+     - function row at the three corners (sign-off run) and at the four
+       crossings (crossings run)
+   * - R10
+     - gear with a 4 ns maximum step held the StrongARM outputs equal for
+       whole evaluations at ff_hot, so decisions read as skips.
+     - blocks trust in every top figure
+     - Two unconnected pulse sources in the whole-circuit bench put
+       breakpoints over the first 8.5 ns of every evaluation, which restart
+       the solver with short steps.
+     - unresolved_decisions row (top bench, decisions that the logic or the
+       pump reads, judged 10 ns after the edge), 0 at tt, ss_cold and ff_hot (sign-off run) and at the crossings run so far
+   * - R11
+     - At ss_cold with the predrivers on a sagging VDDL, S1 closed 6 to 7 ns
+       after CLK rose, into the comparator's evaluation.
+     - degrades margin
+     - The sequence is timed from the falling CLK edge by gate delays and
+       ends at least 13 ns before the rising edge at every corner and
+       crossing.
+     - sequence_margin row (top bench), 16.3 ns at ss_cold, 30.4 ns at tt, 34.3 ns at ff_hot (sign-off run); driver_sequence bench at
+       the crossings
+   * - R12
+     - C1 (38.6 um), the local rail's 35 um capacitors and the 0.6 to 1.4 um
+       kick cancellers could not be drawn by the kit's generator, and
+       pump_unit was placed with three sizings.
+     - blocks the layout
+     - C1 is two and C2 one 28 um MIM unit, the rail has three 30 um units,
+       the cancellers are 5 V NMOS gate capacitors, and each unit is its own
+       leaf cell (pump_unit1 to pump_unit3).
+     - LVS of the drawn pump, not run yet (the layout is not drawn)
+   * - R13
+     - With VREF present before the supply, cal_mux's PMOS gates charged
+       the tap from VREF while VDDL was low. In the whole circuit at ff_hot
+       READY then rose with VOUT at 3.2 V.
+     - blocks enable_to_ready
+     - cal_mux clamps the tap to ground until VDDL is valid.
+     - The whole-circuit bench keeps VREF at full value from t = 0, so the
+       function and enable_to_ready rows cover it; tap_at_power_up row
+       (divider_startup), 2.9 to 6.9 mV (sign-off run)
+   * - R14
+     - The speed-up pair was balanced on the cold start alone. At ff,
+       1.98 V, 85 C with high passives the tap read +78 mV (VOUT-referred)
+       at VOUT = 4.9 V and READY rose early.
+     - blocks enable_to_ready
+     - The upper 14 strips sit on an n-well tied to VOUT, so the string's
+       own capacitance no longer loads the tap. The pair uses one 16 um MIM
+       unit throughout, and the INP hold capacitor goes from INP to TAP, so
+       CAL falling dumps no charge.
+     - tap_tracking row (divider_track, sign-off run): 0.1 to 4.8 mV on the
+       cold start, the steps, the overshoot and the second enable, but 39.5
+       to 44.4 mV on the case with VOUT near 1.2 V through calibration,
+       where the INP hold capacitor adds to the lower side while CAL is
+       high; a listed miss
+   * - R15
+     - stress_5v 5.516 V at ss_cold on the output switch, stress_1v8
+       2.183 V at ff_hot, unit 3's C2 bottom at -0.393 V at ff_hot, and the
+       output well junction 0.62 V forward during start-up.
+     - blocks stress_5v and stress_1v8
+     - The output well is tied to TOP during transfers and clamped by a
+       native diode at low voltage. Unit 3's C2 bottom has a native clamp.
+       The driver's and comparator's floating nodes carry MOS loads, and
+       every trim line four drivers.
+     - Sign-off run: stress_5v 5.289 to 5.364 V, output_well_forward
+       0.244 to 0.302 V, c2_bottom_u3 -0.126 to -0.230 V, all met;
+       stress_1v8 1.818 V at ss_cold, 2.010 V at tt and 2.255 V at
+       ff_hot, a listed miss (the comparator's drain node kick)

@@ -1,0 +1,166 @@
+Crossings
+=========
+
+The three sign-off corners are joined by four crossings of the supply,
+temperature and passives ranges, which benches/crossings.toml defines and
+``make crossings`` runs outside CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - VDD (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - ss_hv_cold
+     - ss
+     - 1.98
+     - -20
+     - high
+   * - ff_lv_hot
+     - ff
+     - 1.62
+     - 85
+     - low
+   * - ss_cold_low_rc
+     - ss
+     - 1.62
+     - -20
+     - low
+   * - ff_hot_high_rc
+     - ff
+     - 1.98
+     - 85
+     - high
+
+Second revision
+---------------
+
+Figures from one ``make crossings`` run on the second revision (schematic,
+the same netlists as the sign-off run of that commit). The whole-circuit
+bench and pump_open had finished when this page was written; the other
+block benches of the target were still queued and their figures are not
+given here. Before the revision, the first cut failed the whole-circuit
+bench at ss_cold_low_rc (VOUT never reached 5.0 V), at ff_lv_hot (the
+driver's RC tap ran to -6e5 V) and at ff_hot_high_rc (READY rose with VOUT
+under 4.9 V), and pump_open read 5.11 V at ss_cold_low_rc.
+
+Whole circuit (top bench)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - regulates
+     - 1
+     - 1
+     - 1
+     - TOP_LOWRC_REG
+     - 1
+   * - VOUT mean (V)
+     - 4.90 to 5.10
+     - 5.001
+     - 5.002
+     - TOP_LOWRC_MEAN
+     - 5.015
+   * - ripple (mV)
+     - 80
+     - 33.6
+     - 29.4
+     - TOP_LOWRC_RIPPLE
+     - 32.8
+   * - enable to ready (us)
+     - 40
+     - 19.3
+     - 22.4
+     - TOP_LOWRC_READY
+     - 17.4
+   * - stress, 5 V MOS (V)
+     - 5.5
+     - 5.287
+     - 5.342
+     - TOP_LOWRC_S5
+     - 5.284
+   * - stress, 1.8 V MOS (V)
+     - 1.98
+     - 2.178 (missed)
+     - 1.819
+     - TOP_LOWRC_S18
+     - 2.233 (missed)
+   * - lowest C2 bottom, unit 3 (V)
+     - -0.3
+     - -0.260
+     - -0.155
+     - TOP_LOWRC_C2
+     - -0.264
+   * - output well forward (V)
+     - 0.4
+     - 0.298
+     - 0.240
+     - TOP_LOWRC_WF
+     - 0.282
+   * - unresolved decisions
+     - 0
+     - 0
+     - 0
+     - TOP_LOWRC_UNRES
+     - 0
+   * - sequence margin (ns)
+     - 10
+     - 32.7
+     - 26.9
+     - TOP_LOWRC_MARGIN
+     - 33.9
+
+The 1.8 V misses are the comparator's drain node kick that signoff/pending
+lists for the sign-off corners too.
+
+Open-loop VOUT (pump_open, 1.25 uA, settled)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - VOUT (V)
+     - 5.4
+     - 7.138
+     - 5.968
+     - 5.501
+     - 7.576
+   * - drift over the last 10 cycles (mV)
+     -
+     - 0
+     - 0.012
+     - 0.018
+     - 0.031
+   * - stack top after a 2 us skip (V)
+     - 5.5
+     - 5.433
+     - 5.383
+     - 5.417
+     - 5.443
+
+ss_cold_low_rc leaves 0.10 V of open-loop headroom for the extracted pump's
+wiring, the least of any corner.
+
+Block benches during the revision
+--------------------------------
+
+While the blocks were revised, their own benches were run at every crossing
+in working copies of the blocks (schematic). pump_startup, driver_sequence
+and pump_open ran with the revised driver, rail and units but the first
+cut's output stage; divider_track, divider_startup and divider_ratio with
+the revised sense path. Those figures are in the design notes and review
+where they bear on a finding, and a later ``make crossings`` run replaces
+them.

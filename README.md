@@ -18,28 +18,34 @@ A switched Cockcroft-Walton pump of three doubler units charges a 50 pF MIM rese
 
 ## Results
 
-Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads), in the `signoff run` that `.ci/run` makes on a clean clone, at the corner given. No layout exists yet, so no figure comes from an extracted layout, and no model exists yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+Every figure below comes from the schematic (kit devices with junction areas and estimated wire loads), in the `signoff run` that `.ci/run` made on a clean clone of the second revision, at the corner given. No layout exists yet, so no figure comes from an extracted layout, and no model exists yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
 | Calibrates, starts from 0 V and regulates | 1 | 1 | 1 | 1 | met |
-| VOUT mean in regulation (V) | 4.90 to 5.10 | 4.993 | 5.010 | 4.991 | met |
-| Ripple, peak to peak (mV) | 80 max | 28.6 | 35.8 | 33.7 | met |
-| Enable to ready (us) | 40 max | 20.7 | 37.2 | 16.2 | met |
-| Supply power, regulated (uW) | 55 max | 40.5 | | | met |
-| Open-loop VOUT at 1.25 uA (V) | 5.4 min | | 5.563 | | met |
-| Largest pair on a 5 V MOS (V) | 5.5 max | 5.478 | 5.516 | 5.443 | missed at ss_cold |
-| Largest pair on a 1.8 V MOS (V) | 1.98 max | 2.073 | 1.919 | 2.183 | missed at tt and ff_hot |
-| Comparator offset after trim, 10 samples (mV) | 2 max | worst 1.31 over all corners | | | met |
-| Comparator offset before trim, 10 samples (mV) | stretch | 0.06 to 5.50 over all corners | | | printed |
-| Trim range, smaller direction (mV) | 40 min | | 48.4 (worst) | 67.8 (best) | met |
-| Largest trim step (mV) | 2 max | 1.31 (best) | | 1.57 (worst) | met |
-| Lowest C2 bottom, unit 3 (V) | -0.3 min | -0.215 | -0.099 | -0.393 | missed at ff_hot |
-| Output well forward voltage (V) | 0.4 max | 0.491 | 0.618 | 0.421 | missed |
-| Stack top, first transfer after a 2 us skip (V) | 5.5 max | | | 5.421 | met |
+| VOUT mean in regulation (V) | 4.90 to 5.10 | 5.000 | 4.995 | 5.013 | met |
+| Ripple, peak to peak (mV) | 80 max | 31.9 | 23.9 | 40.0 | met |
+| Enable to ready (us) | 40 max | 20.7 | 26.3 | 16.2 | met |
+| Supply power, regulated (uW) | 55 max | 38.9 | | | met |
+| Open-loop VOUT at 1.25 uA, settled (V) | 5.4 min | | 5.824 | | met |
+| Largest pair on a 5 V MOS (V) | 5.5 max | 5.320 | 5.364 | 5.289 | met |
+| Largest pair on a 1.8 V MOS (V) | 1.98 max | 2.010 | 1.818 | 2.255 | missed at tt and ff_hot |
+| Comparator offset after trim, 10 samples (mV) | 2 max | worst 1.50 over all corners | | | met |
+| Comparator offset before trim, 10 samples (mV) | stretch | 0.29 to 7.14 over all corners | | | printed |
+| Trim range, smaller direction (mV) | 40 min | | 47.0 (worst) | 68.3 (best) | met |
+| Largest trim step (mV) | 2 max | 1.13 (best) | | 1.51 (worst) | met |
+| Lowest C2 bottom, unit 3 (V) | -0.3 min | -0.211 | -0.126 | -0.230 | met |
+| Output well forward voltage (V) | 0.4 max | 0.266 | 0.244 | 0.302 | met |
+| Unresolved decisions 10 ns after the edge | 0 max | 0 | 0 | 0 | met |
+| Last pump edge to the next rising CLK edge (ns) | 10 min | 30.4 | 16.3 | 34.3 | met |
+| Stack top, first transfer after a 2 us skip (V) | 5.5 max | | | 5.428 | met |
+| Divider ratio error at 5.0 V, 10 samples, VOUT-referred (mV) | -20 to 20 | -13.1 to 6.3 over all corners | | | met |
+| Divider current at 5.0 V (uA) | 0.25 max, 0.28 at ff_hot | 0.209 | 0.181 | 0.245 | met |
+| Tap error after disturbances, VOUT-referred (mV) | 15 max | 42.0 | 44.4 | 39.5 | missed on the case of VOUT near 1.2 V through calibration |
+| Tap 1 us after CAL falls, VREF present before the supply (mV) | 15 max | 3.4 | 2.9 | 6.9 | met |
 | Model rows, logic bench and flow | | | | | not built yet |
 
-The whole-circuit bench also prints the review figures. The ramp from PUMP_EN to 5.0 V takes 17.3 us at tt, 32.5 us at ss_cold and 13.0 us at ff_hot. The output switch first opens reliably at VOUT = 1.23, 1.34 and 1.06 V. VDDL sits at least 75 mV below VDD at ff_hot. Calibration takes 3.45 us. Every unmet row is listed with its reason in signoff/pending.
+The whole-circuit bench keeps VREF at full value from t = 0 and also prints the review figures. The ramp from PUMP_EN to 5.0 V takes 17.5 us at tt, 25.7 us at ss_cold and 12.5 us at ff_hot. The output switch first opens reliably at VOUT = 1.18, 1.34 and 1.03 V. VDDL sits at least 69 mV below VDD at ff_hot. Calibration takes 3.45 us. Every unmet row is listed with its reason in signoff/pending. The same run of the drawn pump's configuration gives 5.82 V of open-loop VOUT on the schematic (the extracted figure needs the layout). The whole-circuit bench and pump_open also ran at the four crossings of the supply, temperature and passives ranges (doc/crossings.rst); the circuit regulates at each crossing that finished, and the comparator's drain node kick is the only miss there too.
 
 ## Blocks
 
@@ -62,7 +68,7 @@ Circuits are hand-written SPICE in design/, one block a file. Benches are plain 
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Python 3 with NumPy and pytest (which `.ci/run` installs when missing), and the sky130A PDK under PDK_ROOT. signoff runs every bench at the typical, slow and fast corners and holds each figure to its limit in signoff/lilheap.limits.toml (signoff/lilheap.toml) and, for the drawn pump core and driver, in signoff/lilheap_pump.limits.toml (signoff/lilheap_pump.toml, whose layouts are still to come). The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, which is the state of this revision.
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Python 3 with NumPy and pytest (which `.ci/run` installs when missing), and the sky130A PDK under PDK_ROOT. signoff runs every bench at the typical, slow and fast corners and holds each figure to its limit in signoff/lilheap.limits.toml (signoff/lilheap.toml) and, for the drawn pump core and driver, in signoff/lilheap_pump.limits.toml (signoff/lilheap_pump.toml, whose layouts are still to come). The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, which is the state of this revision. On the revision's clean-clone run, `.ci/run` took 54 minutes on 8 cores and about 253 core-minutes of CPU, while a crossings run shared the machine. That is above the 150 core-minutes that CI aims at, so a 2-core machine would need about two hours. Most of it is the three whole-circuit runs (35 to 50 minutes each) and divider_track (14 minutes a corner).
 
 ## Running
 
