@@ -61,61 +61,61 @@ Whole circuit (top bench)
      - 1
      - 1
      - 1
-     - TOP_LOWRC_REG
+     - 1
      - 1
    * - VOUT mean (V)
      - 4.90 to 5.10
      - 5.001
      - 5.002
-     - TOP_LOWRC_MEAN
+     - 4.996
      - 5.015
    * - ripple (mV)
      - 80
      - 33.6
      - 29.4
-     - TOP_LOWRC_RIPPLE
+     - 27.0
      - 32.8
    * - enable to ready (us)
      - 40
      - 19.3
      - 22.4
-     - TOP_LOWRC_READY
+     - 27.3
      - 17.4
    * - stress, 5 V MOS (V)
      - 5.5
      - 5.287
      - 5.342
-     - TOP_LOWRC_S5
+     - 5.368
      - 5.284
    * - stress, 1.8 V MOS (V)
      - 1.98
      - 2.178 (missed)
      - 1.819
-     - TOP_LOWRC_S18
+     - 1.819
      - 2.233 (missed)
    * - lowest C2 bottom, unit 3 (V)
      - -0.3
      - -0.260
      - -0.155
-     - TOP_LOWRC_C2
+     - -0.106
      - -0.264
    * - output well forward (V)
      - 0.4
      - 0.298
      - 0.240
-     - TOP_LOWRC_WF
+     - 0.252
      - 0.282
    * - unresolved decisions
      - 0
      - 0
      - 0
-     - TOP_LOWRC_UNRES
+     - 0
      - 0
    * - sequence margin (ns)
      - 10
      - 32.7
      - 26.9
-     - TOP_LOWRC_MARGIN
+     - 17.8
      - 33.9
 
 The 1.8 V misses are the comparator's drain node kick that signoff/pending

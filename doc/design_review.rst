@@ -147,7 +147,7 @@ been made yet, the entry says so.
        breakpoints over the first 8.5 ns of every evaluation, which restart
        the solver with short steps.
      - unresolved_decisions row (top bench, decisions that the logic or the
-       pump reads, judged 10 ns after the edge), 0 at tt, ss_cold and ff_hot (sign-off run) and at the crossings run so far
+       pump reads, judged 10 ns after the edge), 0 at tt, ss_cold and ff_hot (sign-off run) and at the four crossings (crossings run)
    * - R11
      - At ss_cold with the predrivers on a sagging VDDL, S1 closed 6 to 7 ns
        after CLK rose, into the comparator's evaluation.

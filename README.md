@@ -45,7 +45,7 @@ Every figure below comes from the schematic (kit devices with junction areas and
 | Tap 1 us after CAL falls, VREF present before the supply (mV) | 15 max | 3.4 | 2.9 | 6.9 | met |
 | Model rows, logic bench and flow | | | | | not built yet |
 
-The whole-circuit bench keeps VREF at full value from t = 0 and also prints the review figures. The ramp from PUMP_EN to 5.0 V takes 17.5 us at tt, 25.7 us at ss_cold and 12.5 us at ff_hot. The output switch first opens reliably at VOUT = 1.18, 1.34 and 1.03 V. VDDL sits at least 69 mV below VDD at ff_hot. Calibration takes 3.45 us. Every unmet row is listed with its reason in signoff/pending. The same run of the drawn pump's configuration gives 5.82 V of open-loop VOUT on the schematic (the extracted figure needs the layout). The whole-circuit bench and pump_open also ran at the four crossings of the supply, temperature and passives ranges (doc/crossings.rst); the circuit regulates at each crossing that finished, and the comparator's drain node kick is the only miss there too.
+The whole-circuit bench keeps VREF at full value from t = 0 and also prints the review figures. The ramp from PUMP_EN to 5.0 V takes 17.5 us at tt, 25.7 us at ss_cold and 12.5 us at ff_hot. The output switch first opens reliably at VOUT = 1.18, 1.34 and 1.03 V. VDDL sits at least 69 mV below VDD at ff_hot. Calibration takes 3.45 us. Every unmet row is listed with its reason in signoff/pending. The same run of the drawn pump's configuration gives 5.82 V of open-loop VOUT on the schematic (the extracted figure needs the layout). The whole-circuit bench and pump_open also ran at the four crossings of the supply, temperature and passives ranges (doc/crossings.rst); the circuit regulates at all four, and the comparator's drain node kick is the only miss there too.
 
 ## Blocks
 
