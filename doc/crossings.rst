@@ -39,9 +39,10 @@ Second revision
 
 Figures from one ``make crossings`` run on the second revision (schematic,
 the same netlists as the sign-off run of that commit). The whole-circuit
-bench and pump_open had finished when this page was written; the other
-block benches of the target were still queued and their figures are not
-given here. Before the revision, the first cut failed the whole-circuit
+bench, pump_open, pump_startup, driver_sequence and pump_out_edge had
+finished when this page was written. divider_track, divider_startup,
+divider_ratio, local_rail_drop, clock_in_edge and comparator_decide were
+still queued, and their figures are not given here. Before the revision, the first cut failed the whole-circuit
 bench at ss_cold_low_rc (VOUT never reached 5.0 V), at ff_lv_hot (the
 driver's RC tap ran to -6e5 V) and at ff_hot_high_rc (READY rose with VOUT
 under 4.9 V), and pump_open read 5.11 V at ss_cold_low_rc.
@@ -150,6 +151,46 @@ Open-loop VOUT (pump_open, 1.25 uA, settled)
      - 5.383
      - 5.417
      - 5.443
+
+Start-up from 0 V (pump_startup) and the driver's sequence margin
+(driver_sequence, closed loop at 5.0 V)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - ramp to 5.0 V (us)
+     -
+     - 15.2
+     - 18.4
+     - 23.0
+     - 13.5
+   * - lowest C2 bottom (V)
+     - -0.3
+     - -0.257
+     - -0.152
+     - -0.088
+     - -0.262
+   * - output well forward (V)
+     - 0.4
+     - 0.269
+     - 0.243
+     - 0.234
+     - 0.284
+   * - sequence margin (ns)
+     - 10
+     - 33.2
+     - 26.7
+     - 17.3
+     - 34.2
+
+pump_out_edge ran at all four crossings and exited without error; its
+figures were not read for this page.
 
 ss_cold_low_rc leaves 0.10 V of open-loop headroom for the extracted pump's
 wiring, the least of any corner.
