@@ -14,13 +14,13 @@ XD2 A A TOP VSS sky130_fd_pr__nfet_05v0_nvt W=20 L=1 nf=2 ad=6 as=3 pd=26 ps=13
 
 * switches
 XS1 B S1G VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=2 as=2 pd=9 ps=9 ; small, a larger drain only adds loss at B
-XS2 B G BASE BASE sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5 nf=1 ad=0.75 as=0.75 pd=3.5 ps=3.5
+XS2 B G BASE BASE sky130_fd_pr__pfet_g5v0d10v5 W=1.5 L=0.5 nf=1 ad=0.75 as=0.75 pd=3.5 ps=3.5 ; narrowest, the top unit has the most gate drive
 
 * S2 gate inverter
 * M5 is a long PMOS load from the top of C1. Its gate is on SW so that it
 * stops conducting while M6 holds the S2 gate low.
 XM5 G SW A A sky130_fd_pr__pfet_g5v0d10v5 W=1 L=2 nf=1 ad=0.5 as=0.5 pd=3 ps=3 ; long, loses to M6 while PH is still high
-XM6 G SW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.25 as=0.25 pd=1.5 ps=1.5
+XM6 G SW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.25 as=0.25 pd=1.5 ps=1.5 ; an eighth of unit 1, so unit 1 conducts first
 
 * S2 gate kick
 * The falling S2 gate pulls the floating C2 bottom below ground through its
