@@ -13,19 +13,41 @@ RTL_SOURCES   := rtl/cal_fsm.sv
 COSIM_SOURCES := $(RTL_SOURCES) rtl/cal_fsm_cosim.sv
 TEST_SOURCES  := tests/rtl/cal_fsm_tb.sv
 
-.PHONY: all cosim saves test test-python test-rtl crossings clean
+.PHONY: all cosim saves layout plots test test-python test-rtl crossings clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SAVES   := $(BUILD)/save/top_save.spice
 SAVED   := vdd_pin en_pin vout ready xdut.pump_en xdut.vddl 'i(vsupply)'
 
-all: cosim saves $(RTL_TEST)/cal_fsm_tb.vvp
+all: cosim saves layout $(RTL_TEST)/cal_fsm_tb.vvp
 
 saves: $(SAVES)
 
 # the whole-circuit bench saves its MOS nets only (benches/save_list.py)
 $(BUILD)/save/top_save.spice: benches/top.sp benches/cal_fsm_cosim.spice $(wildcard design/*.spice) benches/save_list.py benches/stress_scan.py
 	python3 benches/save_list.py benches/top.sp $@ $(SAVED)
+
+# Each drawn block is one Magic script, layout/CELL.tcl, which writes
+# build/gds/CELL.gds from the kit's device generators. It runs in its own
+# folder, build/gds/work.CELL, and writes ../CELL.gds.
+MAGIC    ?= magic
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS  := $(wildcard layout/*.tcl)
+GDS      := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(LAYOUTS))
+
+layout: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl
+	@test -f "$(MAGICRC)" || { echo "kit Magic setup not found under PDK_ROOT"; exit 1; }
+	rm -rf $(BUILD)/gds/work.$*
+	mkdir -p $(BUILD)/gds/work.$*
+	cd $(BUILD)/gds/work.$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 \
+		|| { cat magic.log; exit 1; }
+	@test -f $@ || { cat $(BUILD)/gds/work.$*/magic.log; echo "$< wrote no $@"; exit 1; }
+
+# one PNG of each layout for the datasheet, committed
+plots: $(GDS)
+	$${PYTHON_EXE:-python3} layout/plot_gds.py $(GDS) --out doc/layout
 
 cosim: $(COSIM)/cal_fsm_cosim.so
 
@@ -101,4 +123,4 @@ $(BUILD)/crossings/%.out:
 	 echo "$* exit $$?" > $@.status
 
 clean:
-	rm -rf $(COSIM) $(RTL_TEST) $(BUILD)/save $(BUILD)/logs $(BUILD)/crossings
+	rm -rf $(COSIM) $(RTL_TEST) $(BUILD)/gds $(BUILD)/save $(BUILD)/logs $(BUILD)/crossings
