@@ -29,10 +29,4 @@ XM6 G SW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=0.5 nf=1 ad=0.25 as=0.25 p
 * a MOS capacitor because a MIM this small cannot be drawn.
 XCN B SW B VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.2 L=1 nf=1 ad=0.6 as=0.6 pd=2.2 ps=2.2
 
-* estimated wire load, with the MIM bottom plates on PH and B
-CWP PH VSS 60f
-CWA A VSS 5f
-CWB B VSS 10f
-CWG G VSS 3f
-CWT TOP VSS 5f
 .ends pump_unit2
