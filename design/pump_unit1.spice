@@ -37,10 +37,4 @@ XCN B SW B VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=1 nf=1 ad=0.75 as=0.75 pd=2.
 * carries one.
 XCB B VSS sky130_fd_pr__cap_mim_m3_1 W=5 L=5 ; about 55 fF
 
-* estimated wire load, with the MIM bottom plates on PH and B
-CWP PH VSS 60f
-CWA A VSS 5f
-CWB B VSS 10f
-CWG G VSS 3f
-CWT TOP VSS 5f
 .ends pump_unit1

@@ -39,10 +39,4 @@ XCN B SW B VSS sky130_fd_pr__nfet_g5v0d10v5 W=0.5 L=1 nf=1 ad=0.25 as=0.25 pd=1.
 * the fast corner.
 XCL B VSS VSS VSS sky130_fd_pr__nfet_05v0_nvt W=24 L=1.5 nf=2 ad=6 as=12 pd=25 ps=50 ; holds B above -0.3 V at ff, 1.98 V, 85 C, high RC
 
-* estimated wire load, with the MIM bottom plates on PH and B
-CWP PH VSS 60f
-CWA A VSS 5f
-CWB B VSS 10f
-CWG G VSS 3f
-CWT TOP VSS 5f
 .ends pump_unit3
