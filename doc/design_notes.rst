@@ -341,3 +341,26 @@ Saved record size
    ngspice saves the internal nodes of every BSIM4 device, and the first
    whole-circuit record was 2.1 GB. The bench now saves only the nets that
    its figures and the stress scan read, listed by benches/save_list.py.
+
+Generator placement in Magic
+   magic::gencell places a device's guard-ring centre line, not its well
+   edge, at the box corner, so devices placed by their outer edge had
+   overlapping rings (li.3, diff/tap.3). The scripts offset each placement
+   by the well margin.
+
+Gate contacts at L = 0.15 um with several fingers
+   At that length the generator alternates gate contacts top and bottom,
+   so the driver's multi-finger logic gates are drawn as parallel
+   single-finger devices, which LVS merges.
+
+Wiring of the drawn driver (open)
+   With one metal2 track a net under each device row, the extracted timing
+   chain taps carry 30 to 36 fF against 2 fF estimated, the sequence margin
+   collapses and the open-loop VOUT of the drawn driver reads 1.98 V at
+   ss_cold. A denser placement, or a chain sized for about 30 fF a node, is
+   still to be done.
+
+Drawn output stage (open)
+   With pump_out extracted and the rest of the pump as schematics, the
+   open-loop VOUT at ss_cold fell from 5.82 V to 5.17 V, although its wiring
+   adds only tens of femtofarads. The cause is not found yet.
