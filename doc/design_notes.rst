@@ -360,7 +360,10 @@ Wiring of the drawn driver (open)
    ss_cold. A denser placement, or a chain sized for about 30 fF a node, is
    still to be done.
 
-Drawn output stage (open)
-   With pump_out extracted and the rest of the pump as schematics, the
-   open-loop VOUT at ss_cold fell from 5.82 V to 5.17 V, although its wiring
-   adds only tens of femtofarads. The cause is not found yet.
+GATEB wiring in the drawn output stage
+   The first drawing of pump_out gave 5.17 V of open-loop VOUT at ss_cold.
+   GATEB carried 13 fF of wiring, and since only the minimum MP2 pulls it
+   up it rose in 2.4 ns instead of 0.7 ns, so MP1 fought MN1 for about
+   0.28 pC more a transfer. A short jumper from the MP2 drain brings GATEB
+   to 5.5 fF and VOUT to 5.51 V at ss_cold (branch layout-pump-out, output
+   stage alone extracted). Each femtofarad on GATEB costs about 40 mV.
