@@ -40,10 +40,4 @@ XMP2 GATEB GATE VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.21 a
 XMN1 GATE OG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=2 as=2 pd=9 ps=9 ; beats MP1 up to 7 V of VOUT, slow enough not to kick GATEB
 XMN2 GATEB OGB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1.5 L=0.5 nf=1 ad=0.75 as=0.75 pd=4 ps=4 ; beats the weak MP2
 
-* estimated wire load, the well includes its junction to the substrate
-CWG GATE VSS 5f
-CWGB GATEB VSS 3f
-CWTI TIE VSS 1f
-CWW WELL VSS 30f
-CWT TOP VSS 5f
 .ends pump_out
