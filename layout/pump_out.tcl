@@ -124,19 +124,35 @@ proc bus {net side pins} {
     rect metal3 $bus_left($net,$side) [expr {$bus - 0.25}] $bus_right($net,$side) [expr {$bus + 0.25}]
 }
 
-# A net with buses on both sides is joined past the right end of the row.
+# A net with buses on both sides is joined by a metal2 riser, past the right
+# end of the row unless a gap in the row is given.
 set link_x [expr {$row_right + 1.5}]
-proc link {net} {
+proc link {net {x {}}} {
     global bus_y bus_right link_x
+    if {$x eq {}} {
+        set x $link_x
+        set link_x [expr {$link_x + 1.0}]
+    }
     set low $bus_y($net,lower)
     set high $bus_y($net,upper)
-    rect metal2 [expr {$link_x - 0.15}] [expr {$low - 0.25}] [expr {$link_x + 0.15}] [expr {$high + 0.25}]
+    rect metal2 [expr {$x - 0.15}] [expr {$low - 0.25}] [expr {$x + 0.15}] [expr {$high + 0.25}]
     foreach side {lower upper} {
         set y $bus_y($net,$side)
-        square via2 $link_x $y 0.14
-        rect metal3 $bus_right($net,$side) [expr {$y - 0.25}] [expr {$link_x + 0.25}] [expr {$y + 0.25}]
+        square via2 $x $y 0.14
+        rect metal3 [expr {min($bus_right($net,$side), $x - 0.25)}] [expr {$y - 0.25}] \
+            [expr {max($bus_right($net,$side), $x + 0.25)}] [expr {$y + 0.25}]
     }
-    set link_x [expr {$link_x + 1.0}]
+}
+
+# A metal2 jumper between pins of neighbouring devices, across from the
+# first pin and then straight to the second.
+proc jumper {from to} {
+    lassign [pin {*}$from] x1 y1
+    lassign [pin {*}$to] x2 y2
+    square via1 $x1 $y1 0.13
+    square via1 $x2 $y2 0.13
+    rect metal2 [expr {min($x1, $x2) - 0.22}] [expr {$y1 - 0.15}] [expr {max($x1, $x2) + 0.22}] [expr {$y1 + 0.15}]
+    rect metal2 [expr {$x2 - 0.15}] [expr {min($y1, $y2) - 0.22}] [expr {$x2 + 0.15}] [expr {max($y1, $y2) + 0.15}]
 }
 
 # TOP
@@ -154,13 +170,11 @@ bus WELL lower {xmwn 0 xmwn 2 xmwn 4 xmw1 ring xmw1 0 xmw2 ring xmw2 0 xmo ring
 # TIE
 bus TIE lower {xmw3 1 xmw4 0}
 
-# GATE
-bus GATE lower {xmp1 0 xmn1 0}
-bus GATE upper {xmo gate xmw3 gate xmp2 gate}
-
 # GATEB
+# MP2 alone pulls GATEB up, so its wire is the shortest we can draw: a
+# jumper from the MP1 gate to the MP2 drain next to it and a short bus to MN2.
 bus GATEB lower {xmp2 0 xmn2 0}
-bus GATEB upper {xmp1 gate}
+jumper {xmp1 gate} {xmp2 0}
 
 # VSS
 bus VSS lower {xmwn ring xmn1 ring xmn1 1 xmn2 ring xmn2 1}
@@ -171,8 +185,16 @@ bus OGB upper {xmw4 gate xmn2 gate}
 # OG
 bus OG upper {xmn1 gate}
 
+# GATE
+# Every fF on GATE is charged from VOUT on each transfer. The upper bus is
+# drawn last, so that it runs outside the other upper buses, and its riser
+# goes through the gap between MP2 and MN1.
+bus GATE lower {xmp1 0 xmn1 0}
+bus GATE upper {xmo gate xmw3 gate xmp2 gate}
+link GATE [expr {([dict get $devices(xmp2) x2] + [dict get $devices(xmn1) x1]) / 2.0}]
+
 # links
-foreach net {TOP VOUT GATE GATEB} { link $net }
+foreach net {TOP VOUT} { link $net }
 
 # ports
 set index 0
