@@ -34,7 +34,9 @@ XMWN TOP TOP WELL VSS sky130_fd_pr__nfet_05v0_nvt W=16 L=0.9 nf=4 ad=4 as=6 pd=1
 * level shifter from VOUT
 * A load sees the full VOUT of gate drive while a pull-down sees only VDD,
 * so the loads are long. Weak loads also keep the crowbar charge drawn from
-* VOUT small.
+* VOUT small. MN1 fights MP1 until the weak MP2 has raised GATEB, so the
+* GATEB wire must be drawn short. Each fF on it cost about 40 mV of
+* open-loop VOUT at ss_cold.
 XMP1 GATE GATEB VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.5 as=0.5 pd=3 ps=3 ; opens the switch from VOUT = 1.4 V at the slow corner
 XMP2 GATEB GATE VOUT VOUT sky130_fd_pr__pfet_g5v0d10v5 W=0.42 L=2 nf=1 ad=0.21 as=0.21 pd=1.84 ps=1.84 ; only holds MP1 off, minimum width halves its crowbar against MN2
 XMN1 GATE OG VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=2 as=2 pd=9 ps=9 ; beats MP1 up to 7 V of VOUT, slow enough not to kick GATEB
