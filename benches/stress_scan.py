@@ -189,12 +189,45 @@ def scan(deck, raw_path, start=0.0):
     return worst
 
 
+GROUPS = (("5v", "stress_5v_v"), ("1v8", "stress_1v8_v"))
+
+
 def main(argv):
-    if len(argv) != 3:
-        sys.stderr.write("usage: stress_scan.py DECK RAW\n")
+    """stress_scan.py DECK RAW, or as a bench's post step, stress_scan.py
+    --run RAW [--after SECONDS] [GROUP ...] with RAW and run.sp in SIGNOFF_DIR."""
+    groups = [group for group, _ in GROUPS]
+    start = 0.0
+    argv = list(argv)
+    if "--after" in argv:
+        where = argv.index("--after")
+        try:
+            start = float(argv[where + 1])
+        except (IndexError, ValueError):
+            sys.stderr.write("--after needs a time in seconds\n")
+            return 2
+        del argv[where:where + 2]
+    if len(argv) >= 3 and argv[1] == "--run":
+        folder = os.environ.get("SIGNOFF_DIR")
+        if not folder:
+            sys.stderr.write("stress_scan.py --run needs SIGNOFF_DIR\n")
+            return 2
+        deck = os.path.join(folder, "run.sp")
+        raw = os.path.join(folder, argv[2])
+        if len(argv) > 3:
+            groups = argv[3:]
+            unknown = [group for group in groups if group not in dict(GROUPS)]
+            if unknown:
+                sys.stderr.write("unknown stress group: %s\n" % " ".join(unknown))
+                return 2
+    elif len(argv) == 3:
+        deck, raw = argv[1], argv[2]
+    else:
+        sys.stderr.write("usage: stress_scan.py DECK RAW | --run RAW [GROUP ...]\n")
         return 2
-    worst = scan(argv[1], argv[2])
-    for group, label in (("5v", "stress_5v_v"), ("1v8", "stress_1v8_v")):
+    worst = scan(deck, raw, start)
+    for group, label in GROUPS:
+        if group not in groups:
+            continue
         volts, name, when = worst[group]
         if name is None:
             raise NetlistError("no %s MOS in the deck" % group)

@@ -55,59 +55,38 @@ XSN3 seln3 trimb3 TRIM6 VDDL VSS comparator_nor2
 XSN4 seln4 trimb4 TRIM6 VDDL VSS comparator_nor2
 XSN5 seln5 trimb5 TRIM6 VDDL VSS comparator_nor2
 
+* select node loads
+* A falling NOR input pulls its low select node below ground through the
+* gate overlap, 0.13 V at ff_hot while the line above it was high. A PMOS
+* gate capacitor to VDDL, inverted while the node is low, holds the dip.
+XSPC0 VDDL selp0 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPC1 VDDL selp1 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPC2 VDDL selp2 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPC3 VDDL selp3 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPC4 VDDL selp4 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSPC5 VDDL selp5 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNC0 VDDL seln0 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNC1 VDDL seln1 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNC2 VDDL seln2 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNC3 VDDL seln3 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNC4 VDDL seln4 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSNC5 VDDL seln5 VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * control line drivers
-* The drain nodes swing the full rail at every precharge and kick the lines through the
-* varactors, and a select node driving a single gate was pulled 0.1 V below ground as the
-* decode switched. Four drivers in parallel on every line hold both to a few tens of
-* millivolts, and every line keeps the same source impedance.
-XDP0A selp0 ctlp0 VDDL VSS comparator_inv
-XDP0B selp0 ctlp0 VDDL VSS comparator_inv
-XDP0C selp0 ctlp0 VDDL VSS comparator_inv
-XDP0D selp0 ctlp0 VDDL VSS comparator_inv
-XDP1A selp1 ctlp1 VDDL VSS comparator_inv
-XDP1B selp1 ctlp1 VDDL VSS comparator_inv
-XDP1C selp1 ctlp1 VDDL VSS comparator_inv
-XDP1D selp1 ctlp1 VDDL VSS comparator_inv
-XDP2A selp2 ctlp2 VDDL VSS comparator_inv
-XDP2B selp2 ctlp2 VDDL VSS comparator_inv
-XDP2C selp2 ctlp2 VDDL VSS comparator_inv
-XDP2D selp2 ctlp2 VDDL VSS comparator_inv
-XDP3A selp3 ctlp3 VDDL VSS comparator_inv
-XDP3B selp3 ctlp3 VDDL VSS comparator_inv
-XDP3C selp3 ctlp3 VDDL VSS comparator_inv
-XDP3D selp3 ctlp3 VDDL VSS comparator_inv
-XDP4A selp4 ctlp4 VDDL VSS comparator_inv
-XDP4B selp4 ctlp4 VDDL VSS comparator_inv
-XDP4C selp4 ctlp4 VDDL VSS comparator_inv
-XDP4D selp4 ctlp4 VDDL VSS comparator_inv
-XDP5A selp5 ctlp5 VDDL VSS comparator_inv
-XDP5B selp5 ctlp5 VDDL VSS comparator_inv
-XDP5C selp5 ctlp5 VDDL VSS comparator_inv
-XDP5D selp5 ctlp5 VDDL VSS comparator_inv
-XDN0A seln0 ctln0 VDDL VSS comparator_inv
-XDN0B seln0 ctln0 VDDL VSS comparator_inv
-XDN0C seln0 ctln0 VDDL VSS comparator_inv
-XDN0D seln0 ctln0 VDDL VSS comparator_inv
-XDN1A seln1 ctln1 VDDL VSS comparator_inv
-XDN1B seln1 ctln1 VDDL VSS comparator_inv
-XDN1C seln1 ctln1 VDDL VSS comparator_inv
-XDN1D seln1 ctln1 VDDL VSS comparator_inv
-XDN2A seln2 ctln2 VDDL VSS comparator_inv
-XDN2B seln2 ctln2 VDDL VSS comparator_inv
-XDN2C seln2 ctln2 VDDL VSS comparator_inv
-XDN2D seln2 ctln2 VDDL VSS comparator_inv
-XDN3A seln3 ctln3 VDDL VSS comparator_inv
-XDN3B seln3 ctln3 VDDL VSS comparator_inv
-XDN3C seln3 ctln3 VDDL VSS comparator_inv
-XDN3D seln3 ctln3 VDDL VSS comparator_inv
-XDN4A seln4 ctln4 VDDL VSS comparator_inv
-XDN4B seln4 ctln4 VDDL VSS comparator_inv
-XDN4C seln4 ctln4 VDDL VSS comparator_inv
-XDN4D seln4 ctln4 VDDL VSS comparator_inv
-XDN5A seln5 ctln5 VDDL VSS comparator_inv
-XDN5B seln5 ctln5 VDDL VSS comparator_inv
-XDN5C seln5 ctln5 VDDL VSS comparator_inv
-XDN5D seln5 ctln5 VDDL VSS comparator_inv
+* One minimum inverter a line, into the line load below. The load, not the
+* driver, holds the line against the drain swing.
+XDP0 selp0 ctlp0 VDDL VSS comparator_inv
+XDP1 selp1 ctlp1 VDDL VSS comparator_inv
+XDP2 selp2 ctlp2 VDDL VSS comparator_inv
+XDP3 selp3 ctlp3 VDDL VSS comparator_inv
+XDP4 selp4 ctlp4 VDDL VSS comparator_inv
+XDP5 selp5 ctlp5 VDDL VSS comparator_inv
+XDN0 seln0 ctln0 VDDL VSS comparator_inv
+XDN1 seln1 ctln1 VDDL VSS comparator_inv
+XDN2 seln2 ctln2 VDDL VSS comparator_inv
+XDN3 seln3 ctln3 VDDL VSS comparator_inv
+XDN4 seln4 ctln4 VDDL VSS comparator_inv
+XDN5 seln5 ctln5 VDDL VSS comparator_inv
 
 * trim varactors, binary weighted by finger count
 * A unit is an NMOS gate on the drain node with source and drain on a control line. The control
@@ -126,6 +105,39 @@ XCN3 ctln3 dn ctln3 VSS sky130_fd_pr__nfet_01v8 W={8*wu} L={lu} nf=8 ad={4*au} a
 XCN4 ctln4 dn ctln4 VSS sky130_fd_pr__nfet_01v8 W={16*wu} L={lu} nf=16 ad={8*au} as={9*au} pd={8*pu} ps={9*pu}
 XCN5 ctln5 dn ctln5 VSS sky130_fd_pr__nfet_01v8 W={32*wu} L={lu} nf=32 ad={16*au} as={17*au} pd={16*pu} ps={17*pu}
 
+* control line loads
+* A line that rises while its drain node sits at VDDL pushes the varactor's
+* channel charge into that node faster than the precharge device can take
+* it, and with bare lines dn peaked 0.5 V above VDDL. A gate capacitor of
+* about 25 times its varactor on every line slows the edge to about 5 ns at
+* ff_hot, so the precharge device keeps up. The PMOS to VDDL is inverted
+* while the line is low, when the varactor couples most, and the NMOS to
+* VSS holds a high line, which the drain swing otherwise lifts above VDDL.
+XKP0 VDDL ctlp0 VDDL VDDL sky130_fd_pr__pfet_01v8 W={wk} L={lk} nf=1 ad={ak} as={ak} pd={pk} ps={pk}
+XJP0 VSS ctlp0 VSS VSS sky130_fd_pr__nfet_01v8 W={wk} L={lk} nf=1 ad={ak} as={ak} pd={pk} ps={pk}
+XKP1 VDDL ctlp1 VDDL VDDL sky130_fd_pr__pfet_01v8 W={2*wk} L={lk} nf=2 ad={ak} as={2*ak} pd={pk} ps={2*pk}
+XJP1 VSS ctlp1 VSS VSS sky130_fd_pr__nfet_01v8 W={2*wk} L={lk} nf=2 ad={ak} as={2*ak} pd={pk} ps={2*pk}
+XKP2 VDDL ctlp2 VDDL VDDL sky130_fd_pr__pfet_01v8 W={4*wk} L={lk} nf=4 ad={2*ak} as={3*ak} pd={2*pk} ps={3*pk}
+XJP2 VSS ctlp2 VSS VSS sky130_fd_pr__nfet_01v8 W={4*wk} L={lk} nf=4 ad={2*ak} as={3*ak} pd={2*pk} ps={3*pk}
+XKP3 VDDL ctlp3 VDDL VDDL sky130_fd_pr__pfet_01v8 W={8*wk} L={lk} nf=8 ad={4*ak} as={5*ak} pd={4*pk} ps={5*pk}
+XJP3 VSS ctlp3 VSS VSS sky130_fd_pr__nfet_01v8 W={8*wk} L={lk} nf=8 ad={4*ak} as={5*ak} pd={4*pk} ps={5*pk}
+XKP4 VDDL ctlp4 VDDL VDDL sky130_fd_pr__pfet_01v8 W={16*wk} L={lk} nf=16 ad={8*ak} as={9*ak} pd={8*pk} ps={9*pk}
+XJP4 VSS ctlp4 VSS VSS sky130_fd_pr__nfet_01v8 W={16*wk} L={lk} nf=16 ad={8*ak} as={9*ak} pd={8*pk} ps={9*pk}
+XKP5 VDDL ctlp5 VDDL VDDL sky130_fd_pr__pfet_01v8 W={32*wk} L={lk} nf=32 ad={16*ak} as={17*ak} pd={16*pk} ps={17*pk}
+XJP5 VSS ctlp5 VSS VSS sky130_fd_pr__nfet_01v8 W={32*wk} L={lk} nf=32 ad={16*ak} as={17*ak} pd={16*pk} ps={17*pk}
+XKN0 VDDL ctln0 VDDL VDDL sky130_fd_pr__pfet_01v8 W={wk} L={lk} nf=1 ad={ak} as={ak} pd={pk} ps={pk}
+XJN0 VSS ctln0 VSS VSS sky130_fd_pr__nfet_01v8 W={wk} L={lk} nf=1 ad={ak} as={ak} pd={pk} ps={pk}
+XKN1 VDDL ctln1 VDDL VDDL sky130_fd_pr__pfet_01v8 W={2*wk} L={lk} nf=2 ad={ak} as={2*ak} pd={pk} ps={2*pk}
+XJN1 VSS ctln1 VSS VSS sky130_fd_pr__nfet_01v8 W={2*wk} L={lk} nf=2 ad={ak} as={2*ak} pd={pk} ps={2*pk}
+XKN2 VDDL ctln2 VDDL VDDL sky130_fd_pr__pfet_01v8 W={4*wk} L={lk} nf=4 ad={2*ak} as={3*ak} pd={2*pk} ps={3*pk}
+XJN2 VSS ctln2 VSS VSS sky130_fd_pr__nfet_01v8 W={4*wk} L={lk} nf=4 ad={2*ak} as={3*ak} pd={2*pk} ps={3*pk}
+XKN3 VDDL ctln3 VDDL VDDL sky130_fd_pr__pfet_01v8 W={8*wk} L={lk} nf=8 ad={4*ak} as={5*ak} pd={4*pk} ps={5*pk}
+XJN3 VSS ctln3 VSS VSS sky130_fd_pr__nfet_01v8 W={8*wk} L={lk} nf=8 ad={4*ak} as={5*ak} pd={4*pk} ps={5*pk}
+XKN4 VDDL ctln4 VDDL VDDL sky130_fd_pr__pfet_01v8 W={16*wk} L={lk} nf=16 ad={8*ak} as={9*ak} pd={8*pk} ps={9*pk}
+XJN4 VSS ctln4 VSS VSS sky130_fd_pr__nfet_01v8 W={16*wk} L={lk} nf=16 ad={8*ak} as={9*ak} pd={8*pk} ps={9*pk}
+XKN5 VDDL ctln5 VDDL VDDL sky130_fd_pr__pfet_01v8 W={32*wk} L={lk} nf=32 ad={16*ak} as={17*ak} pd={16*pk} ps={17*pk}
+XJN5 VSS ctln5 VSS VSS sky130_fd_pr__nfet_01v8 W={32*wk} L={lk} nf=32 ad={16*ak} as={17*ak} pd={16*pk} ps={17*pk}
+
 * estimated wire load
 Cwdp dp VSS 2f
 Cwdn dn VSS 2f
@@ -136,6 +148,9 @@ Cwqd qdummy VSS 2f
 
 * unit varactor size
 .param wu=0.42 lu=0.15 au=0.12 pu=1.42
+
+* line load unit, about 12 fF
+.param wk=1 lk=1.5 ak=0.29 pk=2.58
 
 * minimum-size gates
 .subckt comparator_nor2 Y A B VDDL VSS

@@ -109,3 +109,42 @@ def test_garbled_raw_fails(tmp_path):
 def test_missing_deck_fails(tmp_path):
     with pytest.raises(stress_scan.NetlistError):
         stress_scan.devices(str(tmp_path / "none.sp"))
+
+
+def test_post_step_reads_the_run_folder(tmp_path, monkeypatch, capsys):
+    n1 = np.array([0.0, 1.9, 0.3])
+    n2 = np.array([0.0, -0.1, 0.0])
+    deck, raw = write_case(tmp_path, n1, n2)
+    (tmp_path / "run.sp").write_text(DECK)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stress_scan.main(["stress_scan.py", "--run", "case.raw", "1v8"]) == 0
+    out = capsys.readouterr().out
+    assert "stress_1v8_v = 2.0000" in out
+    assert "stress_5v_v" not in out
+
+
+def test_post_step_needs_its_folder_and_known_groups(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert stress_scan.main(["stress_scan.py", "--run", "case.raw"]) == 2
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stress_scan.main(["stress_scan.py", "--run", "case.raw", "3v3"]) == 2
+    with pytest.raises(stress_scan.NetlistError):
+        stress_scan.main(["stress_scan.py", "--run", "absent.raw"])
+    (tmp_path / "run.sp").write_text(DECK)
+    with pytest.raises(OSError):
+        stress_scan.main(["stress_scan.py", "--run", "absent.raw"])
+
+
+def test_post_step_after_skips_the_start(tmp_path, monkeypatch, capsys):
+    # the 2.0 V spread comes at 0.33 us, before the window, the 1.85 V one at 0.67 us
+    n1 = np.array([0.0, 1.9, 1.8, 0.0])
+    n2 = np.array([0.0, -0.1, -0.05, 0.0])
+    deck, raw = write_case(tmp_path, n1, n2)
+    (tmp_path / "run.sp").write_text(DECK)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stress_scan.main(["stress_scan.py", "--run", "case.raw", "--after", "0.5e-6", "1v8"]) == 0
+    assert "stress_1v8_v = 1.8500" in capsys.readouterr().out
+    assert stress_scan.main(["stress_scan.py", "--run", "case.raw", "1v8"]) == 0
+    assert "stress_1v8_v = 2.0000" in capsys.readouterr().out
+    assert stress_scan.main(["stress_scan.py", "--run", "case.raw", "--after"]) == 2
+    assert stress_scan.main(["stress_scan.py", "--run", "case.raw", "--after", "soon"]) == 2
