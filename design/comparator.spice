@@ -31,6 +31,16 @@ XL2 qb setn q VDDL VSS comparator_nor2
 XOUT qb CMP VDDL VSS comparator_inv
 XDUM q qdummy VDDL VSS comparator_inv
 
+* output edge loads
+* Unloaded, CMP rose in 0.1 ns at ff_hot and kicked the logic's input buffer
+* node 78 mV above VDDL through its Miller capacitance. A gate capacitor to
+* each rail slows the edge, and the dummy output carries the same so that q
+* and qb see equal Miller loads.
+XOCN VSS CMP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XOCP VDDL CMP VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XODN VSS qdummy VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XODP VDDL qdummy VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * trim decode
 * Every control line is driven by an inverter, so its source impedance is the same whatever the
 * side bit is. A NAND here let the drain swing bounce the lines by a different amount on each side
