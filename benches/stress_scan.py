@@ -169,6 +169,8 @@ def scan(deck, raw_path, start=0.0):
     table = voltage_table(names)
     time = data[0]
     keep = time >= start
+    if not keep.any():
+        raise NetlistError("no time point at or after %g s in %s" % (start, raw_path))
     zero = np.zeros(int(keep.sum()))
     worst = {"5v": (-1.0, None, None), "1v8": (-1.0, None, None)}
     for name, model, nodes in found:

@@ -148,3 +148,9 @@ def test_post_step_after_skips_the_start(tmp_path, monkeypatch, capsys):
     assert "stress_1v8_v = 2.0000" in capsys.readouterr().out
     assert stress_scan.main(["stress_scan.py", "--run", "case.raw", "--after"]) == 2
     assert stress_scan.main(["stress_scan.py", "--run", "case.raw", "--after", "soon"]) == 2
+
+
+def test_window_past_the_run_fails(tmp_path):
+    deck, raw = write_case(tmp_path, np.array([0.0, 1.0]), np.array([0.0, 0.0]))
+    with pytest.raises(stress_scan.NetlistError):
+        stress_scan.scan(deck, raw, start=2e-6)
