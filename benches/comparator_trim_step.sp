@@ -35,9 +35,10 @@ XMUX vddl 0 tap vref cal inp inn cal_mux
 XDUT vddl 0 clk inp inn t6 t5 tz tz tz tz tz cmp comparator
 XLOAD cmp 0 0 vddl vddl cmpbuf sky130_fd_sc_hd__buf_1
 
-* logic input wire, as the whole circuit loads this buffer
-* Left bare, the buffer output kicks past the rails through its own Miller
-* capacitance (0.13 V over VDDL at ff_hot, 0.33 V at ss_cold).
+* buffer output wire, the smallest that a logic input gets in the whole circuit
+* Left bare, the buffer output kicked past the rails through its own Miller
+* capacitance (0.13 V over VDDL at ff_hot, 0.33 V at ss_cold), which no
+* placed cell would show.
 Cwcmp cmpbuf 0 4f
 
 .control
