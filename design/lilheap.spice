@@ -4,8 +4,8 @@
 * supply and inputs
 Xrail VDD VDDL VSS local_rail
 Xclock VDDL VSS CLKIN CLK clock_in
-Xenable VDDL VSS EN EN_L clock_in
-Xreset VDDL VSS RST_N RST_L clock_in
+Xenable VDDL VSS EN EN_L logic_in
+Xreset VDDL VSS RST_N RST_L logic_in
 
 * calibration logic, interface buffers included
 Xlogic VDDL VSS CLK RST_L EN_L CMP_L TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0
@@ -29,6 +29,8 @@ Xreservoir VOUT VSS reservoir
 Cw_clk CLK VSS 40f
 Cw_go GO VSS 5f
 Cw_cmp CMP_L VSS 10f
+Cw_en EN_L VSS 5f
+Cw_rst RST_L VSS 5f
 Cw_tap TAP VSS 5f
 Cw_inp INP VSS 5f
 Cw_inn INN VSS 5f

@@ -205,3 +205,59 @@ cut's output stage; divider_track, divider_startup and divider_ratio with
 the revised sense path. Those figures are in the design notes and review
 where they bear on a finding, and a later ``make crossings`` run replaces
 them.
+
+Third revision, rail and clock input
+------------------------------------
+
+local_rail_drop and clock_in_edge ran once at each crossing on commit
+7f68485 (schematic; the rail and the clock input are not drawn), through
+``make build/crossings/BENCH.CORNER.out``. Both exited without error.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - VDDL below VDD, idle (mV)
+     - 24.2
+     - 24.1
+     - 13.6
+     - 93.5
+   * - VDDL below VDD, clocked, least and most (mV)
+     - 24.0 to 51.1
+     - 23.9 to 46.9
+     - 13.4 to 35.3
+     - 93.4 to 117.3
+   * - bleed current (uA)
+     - 0.78
+     - 1.60
+     - 0.03
+     - 8.80
+   * - CLK rise and fall, 10 to 90% (ns)
+     - 0.14, 0.09
+     - 0.15, 0.11
+     - 0.22, 0.12
+     - 0.12, 0.09
+   * - CLK delay from the pad, rise and fall (ns)
+     - 0.65, 0.92
+     - 0.62, 0.87
+     - 1.02, 1.33
+     - 0.41, 0.61
+   * - CLK duty cycle (%)
+     - 50.3
+     - 50.2
+     - 50.3
+     - 50.2
+   * - CLK high, largest (V)
+     - 1.942
+     - 1.568
+     - 1.582
+     - 1.922
+
+At 1.98 V and 85 C the diode bleed holds VDDL 93 mV under VDD. Cold or at
+1.62 V the bleed is nearly off and VDDL sits 13 to 24 mV under VDD, which
+is harmless because VDD itself is within the 1.98 V stress limit of the
+1.8 V devices.
