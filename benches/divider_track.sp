@@ -29,18 +29,16 @@ Vcal cal_src 0 PWL(0 {vdd - 0.08} 1u {vdd - 0.08} 1.001u 0 47u 0 47.001u {vdd - 
 Xcalbuf cal_src 0 0 vddl vddl cal sky130_fd_sc_hd__buf_1
 Xcalbuf_idle cal_src 0 0 vddl vddl cal_idle sky130_fd_sc_hd__buf_1
 
-* comparator clocked at 10 MHz, trim at zero
-Vclk clk_src 0 PULSE(0 {vdd - 0.08} 50n 1n 1n 49n 100n)
-Rclk clk_src clk 100
-Vtz tz 0 0
+* comparator input devices at their drawn size
+* The latch is not clocked. Its kickback on INP is held by the offset and whole-circuit benches,
+* and here it only set the solver's step. Drain and source sit at ground as at the end of an
+* evaluation, where the gate loads INP the most.
 Xmux vddl 0 tap vref cal inp inn cal_mux
-Xcmp vddl 0 clk inp inn tz tz tz tz tz tz tz cmp comparator
-Xload cmp 0 0 vddl vddl cmpbuf sky130_fd_sc_hd__buf_1
-Cload cmpbuf 0 10f
+XMinp 0 inp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMinn 0 inn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 Xmux_idle vddl 0 tap_idle vref cal_idle inp_idle inn_idle cal_mux
-Xcmp_idle vddl 0 clk inp_idle inn_idle tz tz tz tz tz tz tz cmp_idle comparator
-Xload_idle cmp_idle 0 0 vddl vddl cmpbuf_idle sky130_fd_sc_hd__buf_1
-Cload_idle cmpbuf_idle 0 10f
+XMinp_idle 0 inp_idle 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMinn_idle 0 inn_idle 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 
 * The rail and reference are up from t = 0, as after the power-up clamp has
 * released, so the mux inputs start at VREF. Starting them at 0 V instead
@@ -48,7 +46,7 @@ Cload_idle cmpbuf_idle 0 10f
 .ic v(vref)=1.2 v(inp)=1.2 v(inn)=1.2 v(inp_idle)=1.2 v(inn_idle)=1.2
 
 .option num_threads=1
-.tran 1n 53u 0 0.5n uic
+.tran 1n 53u 0 5n uic
 
 .control
 set num_threads=1

@@ -25,11 +25,19 @@ XND INN VSS VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.
 
 * hold capacitors
 * Latch kickback flows through the source resistance of whichever input is selected, so both
-* inputs carry 0.5 pF and the trip point does not depend on the source behind the mux. The INP
-* capacitor goes to TAP, not to ground. A capacitor to ground charged to VREF during calibration
-* dumped 0.6 pC on the tap when CAL fell, and one to TAP is only shorted.
-XCINP INP TAP sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; about 0.5 pF
+* inputs carry 0.5 pF and the trip point does not depend on the source behind the mux.
+XCINP INP plate sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; about 0.5 pF
 XCINN INN VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; same as XCINP
+
+* INP hold plate, on VSS while CAL is high and on TAP while it is low
+* Tied to TAP through calibration, the INP capacitor was one more unit on the divider's lower side,
+* and VOUT moving then reached the tap 4% short. When CAL falls both plates now land on TAP
+* together, so the charge it holds cancels and none reaches the tap.
+* The plate switches sit in the kickback path, so their on-resistance is matched in both
+* positions. The PMOS well is on VREF, which takes out its body effect at the 1.2 V tap.
+XPF plate CAL TAP VREF sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; about 0.5 kohm at 1.2 V, shared drain on the plate
+XNF plate calb TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries a low tap at a cold start
+XNG plate CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.85 L=0.15 ad=0.25 as=0.25 pd=2.28 ps=2.28 ; kickback through it matches XPF's at tt
 
 * tap load
 * Eight units of the divider's lower side sit here, so that the INP capacitor sees a stiff TAP
@@ -60,5 +68,6 @@ XNC TAP hold VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 p
 Cwinp INP VSS 2f
 Cwinn INN VSS 2f
 Cwhold hold VSS 1f
+Cwplate plate VSS 2f
 
 .ends cal_mux
