@@ -30,9 +30,9 @@ Xcalbuf cal_src 0 0 vddl vddl cal sky130_fd_sc_hd__buf_1
 Xcalbuf_idle cal_src 0 0 vddl vddl cal_idle sky130_fd_sc_hd__buf_1
 
 * comparator input devices at their drawn size
-* The latch is not clocked. Its kickback on INP is held by the offset and whole-circuit benches,
-* and here it only set the solver's step. Drain and source sit at ground as at the end of an
-* evaluation, where the gate loads INP the most.
+* The latch is not clocked, because its kickback on INP is held by the offset and whole-circuit
+* benches. Drain and source sit at ground as at the end of an evaluation, where the gate loads INP
+* the most. The 0.5 ns step still resolves the charge that the CAL edges put on the tap.
 Xmux vddl 0 tap vref cal inp inn cal_mux
 XMinp 0 inp 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMinn 0 inn 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
@@ -46,7 +46,7 @@ XMinn_idle 0 inn_idle 0 0 sky130_fd_pr__nfet_01v8 W=4 L=0.5 nf=2 ad=0.58 as=1.16
 .ic v(vref)=1.2 v(inp)=1.2 v(inn)=1.2 v(inp_idle)=1.2 v(inn_idle)=1.2
 
 .option num_threads=1
-.tran 1n 53u 0 5n uic
+.tran 1n 53u 0 0.5n uic
 
 .control
 set num_threads=1
