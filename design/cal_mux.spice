@@ -27,7 +27,7 @@ XND INN VSS VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.
 * Latch kickback flows through the source resistance of whichever input is selected, so both
 * inputs carry 0.5 pF and the trip point does not depend on the source behind the mux.
 XCINP INP plate sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; about 0.5 pF
-XCINN INN VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; same as XCINP
+XCINN INN plate_n sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; same as XCINP
 
 * INP hold plate, on VSS while CAL is high and on TAP while it is low
 * Tied to TAP through calibration, the INP capacitor was one more unit on the divider's lower side,
@@ -38,6 +38,12 @@ XCINN INN VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; same as XCINP
 XPF plate CAL TAP VREF sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; about 0.5 kohm at 1.2 V, shared drain on the plate
 XNF plate calb TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries a low tap at a cold start
 XNG plate CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.85 L=0.15 ad=0.25 as=0.25 pd=2.28 ps=2.28 ; kickback through it matches XPF's at tt
+
+* INN hold plate
+* An always-on copy of XNG puts the same resistance behind the INN capacitor. Without it the
+* kickback through the INP plate switch alone gave the untrimmed comparator a systematic offset
+* of several millivolts in both positions, which took trim range from the mismatch.
+XNGN plate_n VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.85 L=0.15 ad=0.25 as=0.25 pd=2.28 ps=2.28 ; copy of XNG
 
 * tap load
 * Eight units of the divider's lower side sit here, so that the INP capacitor sees a stiff TAP
@@ -69,5 +75,6 @@ Cwinp INP VSS 2f
 Cwinn INN VSS 2f
 Cwhold hold VSS 1f
 Cwplate plate VSS 2f
+Cwplaten plate_n VSS 2f
 
 .ends cal_mux
