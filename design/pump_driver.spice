@@ -178,25 +178,4 @@ XOG_P OG OGP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=4 L=0.5 nf=1 ad=2 as=2 pd=9 
 XOB_N OGB OBP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 W=1 L=0.5 nf=1 ad=0.5 as=0.5 pd=3 ps=3
 XOB_P OGB OBP VDD VDD sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=1 as=1 pd=5 ps=5
 
-* estimated wire load
-CWLX LX VSS 1f
-CWLF LF VSS 1f
-CWT T VSS 3f
-CWTAP1 TAP1 VSS 2f
-CWTAP2 TAP2 VSS 2f
-CWTAP3 TAP3 VSS 2f
-CWTAP4 TAP4 VSS 2f
-CWTAP5 TAP5 VSS 2f
-CWSWP SWP VSS 5f
-CWPHP PHP VSS 5f
-CWS1P S1P VSS 3f
-CWOGP OGP VSS 2f
-CWOBP OBP VSS 2f
-CWPH PH VSS 20f
-CWS1G S1G VSS 10f
-CWSW1 SW1 VSS 5f
-CWSW2 SW2 VSS 5f
-CWSW3 SW3 VSS 5f
-CWOG OG VSS 5f
-CWOGB OGB VSS 5f
 .ends pump_driver
