@@ -3,8 +3,8 @@
 # Every row of devices has a channel of horizontal metal2 tracks below it, one
 # track a net. Source and drain contacts drop to their tracks on metal1, gates
 # rise on metal1 to a via stack and drop to their tracks on metal3. A net used
-# in more than one channel is joined by a vertical metal3 spine left of the
-# rows. Sizes and nets are read from the schematic, so the table below only
+# in more than one channel is joined by a vertical metal4 spine over the rows,
+# the supplies by wide metal3 spines left of them. Sizes and nets are read from the schematic, so the table below only
 # orders the devices.
 
 set here [file dirname [file normalize [info script]]]
@@ -70,6 +70,11 @@ proc via2 {x y {w 0.28} {h 0.28}} {
     centered metal2 $x $y [expr {$w + 0.09}] [expr {$h + 0.09}]
     centered metal3 $x $y [expr {$w + 0.09}] [expr {$h + 0.09}]
     centered via2 $x $y $w $h
+}
+proc via3 {x y} {
+    centered metal3 $x $y 0.5 0.5
+    centered metal4 $x $y 0.38 0.38
+    centered via3 $x $y 0.32 0.32
 }
 proc tapbar {diff contact x1 y1 x2 y2} {
     rect $diff $x1 $y1 $x2 $y2
@@ -239,7 +244,7 @@ dict for {net boxes} $wells {
     rect nwell $x1 $y1 $x2 $y2
 }
 
-# spines for nets in more than one channel, and for the supplies
+# supply spines, left of the rows
 set channels [dict create]
 dict for {name nets} $track {
     foreach net [dict keys $nets] {dict lappend channels $net $name}
@@ -247,13 +252,42 @@ dict for {name nets} $track {
 set spinex [dict create]
 set x -1.0
 set last 0.0
-foreach net [concat $supplies [dict keys $channels]] {
-    if {[dict exists $spinex $net]} continue
-    if {$net ni $supplies && [llength [dict get $channels $net]] < 2} continue
+foreach net $supplies {
     set half [expr {max([spine_width $net], 0.37) / 2.0}]
     set x [expr {$x - $last - $half - 0.4}]
     dict set spinex $net $x
     set last $half
+}
+
+# Signal spines run on metal4 over the rows, near the middle of their
+# terminals, at the first place where no gate drop of another net passes the
+# landing stack in any channel the spine lands in.
+proc spine_clear {x net} {
+    global spines channels track terminals
+    dict for {other ox} $spines {
+        if {abs($x - $ox) < 0.8} {return 0}
+    }
+    foreach name [dict get $channels $net] {
+        set y [lindex [dict get $track $name $net] 0]
+        foreach terminal $terminals {
+            lassign $terminal row kind gate gx
+            if {$row ne $name || $kind ne "gate"} continue
+            if {abs($x - $gx) < 0.8 && [lindex [dict get $track $row $gate] 0] < $y + 0.8} {return 0}
+        }
+    }
+    return 1
+}
+set spines [dict create]
+dict for {net names} $channels {
+    if {$net in $supplies || [llength $names] < 2} continue
+    set xs [lmap t $terminals {expr {[lindex $t 2] eq $net ? [lindex $t 3] : [continue]}}]
+    set start [expr {round(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) * 50) / 100.0}]
+    for {set step 0} {$step < 1000} {incr step} {
+        set right [expr {$start + $step * 0.05}]
+        set left [expr {$start - $step * 0.05}]
+        if {[spine_clear $right $net]} {dict set spines $net $right; break}
+        if {$left > 0 && [spine_clear $left $net]} {dict set spines $net $left; break}
+    }
 }
 
 # terminal drops
@@ -276,6 +310,7 @@ dict for {name nets} $track {
         lassign $place y width
         set xs [lmap t $terminals {expr {[lindex $t 0] eq $name && [lindex $t 2] eq $net ? [lindex $t 3] : [continue]}}]
         if {[dict exists $spinex $net]} {lappend xs [dict get $spinex $net]}
+        if {[dict exists $spines $net]} {lappend xs [dict get $spines $net]}
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
         rect metal2 $x1 [expr {$y - $width/2}] $x2 [expr {$y + $width/2}]
@@ -283,6 +318,12 @@ dict for {name nets} $track {
             set sx [dict get $spinex $net]
             set sw [spine_width $net]
             via2 $sx $y [expr {$sw - 0.1}] [expr {$width - 0.1}]
+            dict lappend reach $net $y
+        }
+        if {[dict exists $spines $net]} {
+            set sx [dict get $spines $net]
+            via2 $sx $y
+            via3 $sx $y
             dict lappend reach $net $y
         }
     }
@@ -306,6 +347,11 @@ dict for {net x} $spinex {
     rect metal3 [expr {$x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - 0.5}] \
         [expr {$x + $half}] [expr {[tcl::mathfunc::max {*}$ys] + 0.5}]
 }
+dict for {net x} $spines {
+    set ys [dict get $reach $net]
+    rect metal4 [expr {$x - 0.15}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+        [expr {$x + 0.15}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
 
 # port labels, on the spine or else on the track
 foreach net $ports {
@@ -313,6 +359,10 @@ foreach net $ports {
         set x [dict get $spinex $net]
         set y [tcl::mathfunc::max {*}[dict get $reach $net]]
         set layer metal3
+    } elseif {[dict exists $spines $net]} {
+        set x [dict get $spines $net]
+        set y [tcl::mathfunc::max {*}[dict get $reach $net]]
+        set layer metal4
     } else {
         dict for {name nets} $track {
             if {[dict exists $nets $net]} {set y [lindex [dict get $nets $net] 0]; break}
