@@ -1,33 +1,50 @@
 # Writes the layout of pump_driver: device rows over routing channels, from the kit's generators
 #
-# Every row of devices has a channel of horizontal metal2 tracks below it, one
-# track a net. Source and drain contacts drop to their tracks on metal1, gates
-# rise on metal1 to a via stack and drop to their tracks on metal3. A net used
-# in more than one channel is joined by a vertical metal4 spine over the rows,
-# the supplies by wide metal3 spines left of them. Sizes and nets are read from the schematic, so the table below only
-# orders the devices.
+# Every row of devices has a channel of horizontal metal2 tracks beside it.
+# Source and drain contacts drop to their tracks on metal1, gates rise on
+# metal1 to a via stack and drop to their tracks on metal3. Nets whose spans
+# do not overlap share a track. A net used in more than one channel is joined
+# by a vertical metal4 spine, the supplies by wide metal3 spines left of the
+# rows.
+#
+# The sequencer is folded into two pairs of rows, the early stages left to
+# right and the late ones right to left, so the chain turns at the third
+# pair of stages and every gate that combines an early tap with a late one
+# sits between the two. The n row of a pair is drawn upside down below the
+# p row and the two share one channel, so a chain node never leaves its
+# pair. A "|" starts a column, which the two rows of a pair share, so each
+# stage stands beside the next on both rows.
 
 set here [file dirname [file normalize [info script]]]
 set schematic [file join $here .. design pump_driver.spice]
 
-# rows from the bottom: name, tap (type, contact, net), n-well net, devices
+# rows from the bottom: name, tap (type, contact, net), n-well net, upside down, devices
 set rows {
-    {out_n mvpsd mvpsc VSS {} {XPH_N XS1_N XW1_N XW2_N XW3_N XOG_N XOB_N}}
-    {out_p mvnsd mvnsc VDD VDD {XPH_P XS1_P XW1_P XW2_P XW3_P XOG_P XOB_P}}
-    {logic_n psd psc VSS {} {XCI_N XCI_C XLT_N XLI_N XLK_N XLH_N XT_NA XT_NB XT_C
-        XI3_N XI4_N XI5_N XI2_N XI6_N XI7_N XO_NA XO_NB XOI_N XA_NA XA_NB XAI_N
-        XG_NA XG_NB XB_NA XB_NB XBI_N}}
-    {logic_p nsd nsc VDDL VDDL {XCI_P XLT_P XLI_P XLK_P XLH_P XT_PA XT_PB
-        XI3_P XI4_P XI5_P XI2_P XI6_P XI7_P XO_PA XO_PB XOI_P XA_PA XA_PB XAI_P
-        XG_PA XG_PB XB_PA XB_PB XBI_P}}
-    {chain_p nsd nsc VDDL VDDL {XQ1A_PS XQ1A_PL XQ1B_PS XQ1B_PL XQ2A_PS XQ2A_PL
-        XQ2B_PS XQ2B_PL XQ3A_PS XQ3A_PL XQ3B_PS XQ3B_PL XQ4A_PS XQ4A_PL
-        XQ4B_PS XQ4B_PL XQ5A_PS XQ5A_PL XQ5B_PS XQ5B_PL}}
-    {chain_n psd psc VSS {} {XQ1A_NS XQ1A_NL XQ1A_C XQ1A_CN XQ1A_CP XQ1B_NS
-        XQ1B_NL XQ1B_C XQ2A_NS XQ2A_NL XQ2A_C XQ2B_NS XQ2B_NL XQ2B_C XQ3A_NS
-        XQ3A_NL XQ3A_C XQ3B_NS XQ3B_NL XQ3B_C XQ4A_NS XQ4A_NL XQ4A_C XQ4B_NS
-        XQ4B_NL XQ4B_C XQ5A_NS XQ5A_NL XQ5A_C XQ5B_NS XQ5B_NL XQ5B_C}}
+    {out_n mvpsd mvpsc VSS {} 0 {XPH_N XS1_N XW1_N XW2_N XW3_N XOG_N XOB_N}}
+    {out_p mvnsd mvnsc VDD VDD 0 {XPH_P XS1_P XW1_P XW2_P XW3_P XOG_P XOB_P}}
+    {logic_n psd psc VSS {} 0 {XT_NA XT_NB XT_C XOI_N XCI_N XCI_C XLT_N XLI_N XLK_N XLH_N
+        @LATE XI7_N XB_NA XB_NB XBI_N @SWP XAI_N}}
+    {logic_p nsd nsc VDDL VDDL 0 {XT_PA XT_PB XOI_P XCI_P XLT_P XLI_P XLK_P XLH_P
+        @LATE XI7_P XB_PA XB_PB XBI_P @SWP XAI_P}}
+    {early_n psd psc VSS {} 1 {XO_NA XO_NB | XQ1A_NS XQ1A_NL XQ1A_C XQ1A_CN XQ1A_CP |
+        XQ1B_NS XQ1B_NL XQ1B_C | XG_NA XG_NB | XQ2A_NS XQ2A_NL XQ2A_C | XI2_N |
+        XQ2B_NS XQ2B_NL XQ2B_C | XA_NA XA_NB | XQ3A_NS XQ3A_NL XQ3A_C}}
+    {early_p nsd nsc VDDL VDDL 0 {XO_PA XO_PB | XQ1A_PS XQ1A_PL | XQ1B_PS XQ1B_PL |
+        XG_PA XG_PB | XQ2A_PS XQ2A_PL | XI2_P | XQ2B_PS XQ2B_PL | XA_PA XA_PB |
+        XQ3A_PS XQ3A_PL}}
+    {late_n psd psc VSS {} 1 {XI5_N | XQ5B_C XQ5B_NS XQ5B_NL | XI6_N | XQ5A_C XQ5A_NS XQ5A_NL |
+        XI4_N | XQ4B_C XQ4B_NS XQ4B_NL | XQ4A_C XQ4A_NS XQ4A_NL | XI3_N |
+        XQ3B_C XQ3B_NS XQ3B_NL}}
+    {late_p nsd nsc VDDL VDDL 0 {XI5_P | XQ5B_PS XQ5B_PL | XI6_P | XQ5A_PS XQ5A_PL |
+        XI4_P | XQ4B_PS XQ4B_PL | XQ4A_PS XQ4A_PL | XI3_P | XQ3B_PS XQ3B_PL}}
 }
+set fold {early_n late_n}
+
+# The late stages run right to left, so their devices stand at the right of
+# each column. Gates in the logic rows that take a sequencer tap start near
+# it, at the column named after the mark (@).
+set flushright {late_n late_p}
+set marks {LATE {early_n 5} SWP {early_n 7}}
 set ports {VDD VDDL VSS CLK GO PH S1G SW1 SW2 SW3 OG OGB}
 set supplies {VSS VDDL VDD}
 
@@ -110,54 +127,63 @@ box values 0 0 0 0
 load pump_driver
 snap internal
 
-# placement and channel tracks
-set gap 0.5
-set ystart 0.0
-set terminals [list]
-set rowinfo [dict create]
+# device extents, measured once a size from a copy drawn out of the way
+set extent [dict create]
+proc measure {model finger l drawn} {
+    global extent
+    set key [list $model $finger $l $drawn]
+    if {![dict exists $extent $key]} {
+        box values 0 [um -500] 0 [um -500]
+        magic::gencell sky130::$model measured w $finger l $l nf $drawn guard 0 topc 1 botc 0
+        select cell measured
+        lassign [box values] x1 y1 x2 y2
+        delete
+        select clear
+        dict set extent $key [list [magic::i2u $x1] [magic::i2u $x2]]
+    }
+    return [dict get $extent $key]
+}
+
+# channel of each row, shared by an upside-down row and the row above it
+set previous ""
 foreach row $rows {
-    lassign $row name tapdiff tapcontact tapnet wellnet names
+    lassign $row name tapdiff tapcontact tapnet wellnet flip
+    dict set flipped $name $flip
+    if {$previous ne "" && [dict get $flipped $previous]} {
+        dict set channelof $name $previous
+        dict set paired $name 1
+        dict set paired $previous 1
+    } else {
+        dict set channelof $name $name
+        dict set paired $name $flip
+    }
+    set previous $name
+}
+
+# placement along each row, column by column
+set placed [dict create]
+set markof [dict create]
+foreach row $rows {
+    lassign $row name tapdiff tapcontact tapnet wellnet flip names
     set highvoltage [string match out_* $name]
-
-    # nets of this channel, supplies first
-    set nets [list]
+    set spacing [expr {$highvoltage ? 1.0 : 0.5}]
+    set column 0
+    set x 0.0
     foreach device $names {
-        lassign [dict get $devices $device] drain gate source
-        foreach net [list $drain $gate $source] {
-            if {$net ni $nets} {lappend nets $net}
+        if {$device eq "|"} {
+            dict set width $name $column $x
+            incr column
+            set x 0.0
+            continue
         }
-    }
-    set nets [concat [lmap net $supplies {expr {$net in $nets ? $net : [continue]}}] \
-        [lmap net $nets {expr {$net in $supplies ? [continue] : $net}}]]
-
-    # one track a net
-    set y $ystart
-    set last 0.0
-    foreach net $nets {
-        set width [track_width $name $net]
-        set half [expr {max($width, 0.37) / 2.0}]
-        set y [expr {$y + $last + $half + 0.3}]
-        dict set track $name $net [list $y $width]
-        set last $half
-    }
-    set channeltop [expr {$y + $last}]
-
-    # devices stand on one line above the channel, gates up
-    set diffbottom [expr {$channeltop + ($highvoltage ? 2.2 : 0.9)}]
-    set padtop 0.0
-    foreach device $names {
+        if {[string match @* $device]} {
+            dict set width $name $column $x
+            incr column
+            set x 0.0
+            dict set markof $name $column [string range $device 1 end]
+            continue
+        }
         lassign [dict get $devices $device] drain gate source body model w l nf
-        set finger [expr {$w / $nf}]
-        set pmos [string match *pfet* $model]
-        set padtop [expr {max($padtop, $diffbottom + $finger + ($pmos ? 0.32 : 0.275) + 0.165)}]
-    }
-    set gatevia [expr {$padtop + 0.55}]
-    set x [expr {$highvoltage ? 1.5 : 0.0}]
-    foreach device $names {
-        lassign [dict get $devices $device] drain gate source body model w l nf
-        set pmos [string match *pfet* $model]
-        set gatepad [expr {$pmos ? 0.32 : 0.275}]
-        set finger [expr {$w / $nf}]
         set drawn $nf
         set copies 1
 
@@ -168,43 +194,403 @@ foreach row $rows {
             set copies $nf
             set drawn 1
         }
+        set finger [expr {$w / $nf}]
         for {set copy 0} {$copy < $copies} {incr copy} {
             set instance [expr {$copies > 1 ? "${device}_$copy" : $device}]
-            box values [um $x] [um [expr {$diffbottom - ($pmos ? 0.31 : 0.13)}]] \
-                [um $x] [um [expr {$diffbottom - ($pmos ? 0.31 : 0.13)}]]
-            magic::gencell sky130::$model $instance w $finger l $l nf $drawn \
-                guard 0 topc 1 botc 0
-            select cell $instance
-            lassign [box values] x1 y1 x2 y2
-            select clear
-            set center [expr {[magic::i2u [expr {$x1 + $x2}]] / 2.0}]
-            set x [expr {[magic::i2u $x2] + ($highvoltage ? 1.0 : $gap)}]
-            set pitch [expr {$l + 0.29}]
-
-            # source and drain contacts alternate, drain first
-            for {set contact 0} {$contact <= $drawn} {incr contact} {
-                set cx [expr {$center + ($contact - $drawn / 2.0) * $pitch}]
-                lappend terminals [list $name sd [expr {$contact % 2 ? $source : $drain}] \
-                    $cx $diffbottom]
-            }
-
-            # gate contacts strapped on metal1 and lifted to the via row
-            set pady [expr {$diffbottom + $finger + $gatepad}]
-            set first [expr {$center - ($drawn - 1) / 2.0 * $pitch}]
-            set lastpad [expr {$center + ($drawn - 1) / 2.0 * $pitch}]
-            rect metal1 [expr {$first - 0.115}] [expr {$pady - 0.115}] \
-                [expr {$lastpad + 0.115}] [expr {$pady + 0.115}]
-            set gx [expr {$drawn % 2 ? $center : $center + $pitch / 2.0}]
-            rect metal1 [expr {$gx - 0.115}] $pady [expr {$gx + 0.115}] $gatevia
-            via1 $gx $gatevia
-            via2 $gx $gatevia
-            lappend terminals [list $name gate $gate $gx $gatevia]
+            lassign [measure $model $finger $l $drawn] lo hi
+            dict lappend placed $name [list $instance $device $model $finger $l $drawn $column $x $lo $hi]
+            set x [expr {$x + $hi + $spacing}]
         }
     }
-    set rowright [expr {$x - ($highvoltage ? 1.0 : $gap)}]
+    dict set width $name $column $x
+}
 
-    # tap and rail above the row
-    set tapy [expr {$gatevia + 1.0}]
+# column starts, the wider row of a pair setting each column
+proc partner {name} {
+    global channelof
+    dict for {other channel} $channelof {
+        if {$other ne $name && ($channel eq $name || [dict get $channelof $name] eq $other)} {return $other}
+    }
+    return $name
+}
+foreach row $rows {
+    lassign $row name
+    if {[dict exists $markof $name]} continue
+    set highvoltage [string match out_* $name]
+    set other [partner $name]
+    set x [expr {$highvoltage ? 1.5 : 0.0}]
+    for {set column 0} {[dict exists $width $name $column]} {incr column} {
+        dict set start $name $column $x
+        set widest [dict get $width $name $column]
+        if {[dict exists $width $other $column]} {
+            set widest [expr {max($widest, [dict get $width $other $column])}]
+        }
+        dict set columnwidth $name $column $widest
+        set x [expr {$x + $widest}]
+    }
+}
+
+# the last columns of the fold stand one above the other
+set ends [lmap name $fold {dict get $start $name [expr {[dict size [dict get $start $name]] - 1}]}]
+set shift [expr {[lindex $ends 0] - [lindex $ends 1]}]
+set moved [lindex $fold [expr {$shift > 0 ? 1 : 0}]]
+foreach name [list $moved {*}[lmap {r c} $channelof {expr {$c eq $moved && $r ne $moved ? $r : [continue]}}]] {
+    dict for {column x} [dict get $start $name] {
+        dict set start $name $column [expr {$x + abs($shift)}]
+    }
+}
+
+# marked columns start at their sequencer column, or right after the last
+foreach row $rows {
+    lassign $row name
+    if {![dict exists $markof $name]} continue
+    set x 0.0
+    for {set column 0} {[dict exists $width $name $column]} {incr column} {
+        if {[dict exists $markof $name $column]} {
+            lassign [dict get $marks [dict get $markof $name $column]] row at
+            set x [expr {max($x, [dict get $start $row $at])}]
+        }
+        dict set start $name $column $x
+        dict set columnwidth $name $column [dict get $width $name $column]
+        set x [expr {$x + [dict get $width $name $column]}]
+    }
+}
+
+# terminals, and the lift from diffusion edge to gate via row
+set terminals [list]
+foreach row $rows {
+    lassign $row name
+    set padtop 0.0
+    foreach place [dict get $placed $name] {
+        lassign $place instance device model finger l drawn column x lo hi
+        set pmos [string match *pfet* $model]
+        set padtop [expr {max($padtop, $finger + ($pmos ? 0.32 : 0.275) + 0.165)}]
+    }
+    dict set gatelift $name [expr {$padtop + 0.55}]
+    set right 0.0
+    dict set outer $name [list]
+    foreach place [dict get $placed $name] {
+        lassign $place instance device model finger l drawn column x lo hi
+        lassign [dict get $devices $device] drain gate source
+        set x [expr {[dict get $start $name $column] + $x}]
+        if {$name in $flushright} {
+            set x [expr {$x + [dict get $columnwidth $name $column] - [dict get $width $name $column]}]
+        }
+        set center [expr {$x + ($lo + $hi) / 2.0}]
+        set pitch [expr {$l + 0.29}]
+        set right [expr {max($right, $x + $hi)}]
+
+        # source and drain contacts alternate, drain first
+        for {set contact 0} {$contact <= $drawn} {incr contact} {
+            set cx [expr {$center + ($contact - $drawn / 2.0) * $pitch}]
+            lappend terminals [list $name sd [expr {$contact % 2 ? $source : $drain}] $cx]
+        }
+
+        # In a pair a gate on a supply goes to its own track on the gate side.
+        set gx [expr {$drawn % 2 ? $center : $center + $pitch / 2.0}]
+        if {[dict get $paired $name] && $gate in $supplies} {
+            lappend terminals [list $name outer $gate $gx]
+            if {$gate ni [dict get $outer $name]} {dict lappend outer $name $gate}
+        } else {
+            lappend terminals [list $name gate $gate $gx]
+        }
+        dict lappend origins $name [list $instance $model $finger $l $drawn $x $center $pitch $gx]
+    }
+    dict set rightend $name $right
+}
+
+# nets of each channel, supplies first
+set channels [dict create]
+set netsof [dict create]
+foreach terminal $terminals {
+    lassign $terminal name kind net
+    if {$kind eq "outer"} continue
+    set channel [dict get $channelof $name]
+    if {![dict exists $netsof $channel] || $net ni [dict get $netsof $channel]} {
+        dict lappend netsof $channel $net
+    }
+}
+dict for {channel nets} $netsof {
+    set nets [concat [lmap net $supplies {expr {$net in $nets ? $net : [continue]}}] \
+        [lmap net $nets {expr {$net in $supplies ? [continue] : $net}}]]
+    dict set netsof $channel $nets
+    foreach net $nets {dict lappend channels $net $channel}
+}
+
+# In a shared channel a drop from the lower row and one from the upper row
+# that would touch need the lower net's track below the upper one's. Drops
+# of one net that nearly meet are bridged on their track.
+set below [dict create]
+set bridges [list]
+foreach lower [lmap t $terminals {expr {[dict get $flipped [lindex $t 0]] && [lindex $t 1] ne "outer" ? $t : [continue]}}] {
+    lassign $lower name kind net x
+    foreach upper $terminals {
+        lassign $upper uname ukind unet ux
+        if {$uname eq $name || [dict get $channelof $uname] ne $name || $ukind ne $kind} continue
+        set clearance [expr {$kind eq "sd" ? 0.46 : 0.7}]
+        set distance [expr {abs($x - $ux)}]
+        if {$distance >= $clearance} continue
+        if {$net ne $unet} {
+            set waits [expr {[dict exists $below $name $unet] ? [dict get $below $name $unet] : {}}]
+            dict set below $name $unet [lsort -unique [concat $waits $net]]
+        } elseif {$distance > 0.01} {
+            lappend bridges [list $name $kind $net [expr {min($x, $ux)}] [expr {max($x, $ux)}]]
+        }
+    }
+}
+
+# A supply that only the upper row of a pair uses takes the top track.
+set topmost [dict create]
+foreach net $supplies {
+    foreach channel [expr {[dict exists $channels $net] ? [dict get $channels $net] : {}}] {
+        if {![dict get $flipped $channel]} continue
+        set users [lsort -unique [lmap t $terminals {expr {[lindex $t 2] eq $net && [lindex $t 1] ne "outer" && [dict get $channelof [lindex $t 0]] eq $channel ? [lindex $t 0] : [continue]}}]]
+        if {$channel ni $users} {dict lappend topmost $channel $net}
+    }
+}
+
+# supply spines, left of the rows
+set spinex [dict create]
+set x -1.0
+set last 0.0
+foreach net $supplies {
+    set half [expr {max([spine_width $net], 0.37) / 2.0}]
+    set x [expr {$x - $last - $half - 0.4}]
+    dict set spinex $net $x
+    set last $half
+}
+
+# span of a net in one channel, spines included
+proc span {channel net} {
+    global terminals spinex spines channelof
+    set xs [list]
+    foreach t $terminals {
+        lassign $t name kind tnet x
+        if {$kind ne "outer" && $tnet eq $net && [dict get $channelof $name] eq $channel} {lappend xs $x}
+    }
+    if {[dict exists $spinex $net]} {lappend xs [dict get $spinex $net]}
+    if {[dict exists $spines $net]} {lappend xs [dict get $spines $net]}
+    return [list [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]]
+}
+
+# Tracks are filled from the channel's bottom, a supply or wide net alone
+# on its track, signals sharing one where their spans leave 0.5 um. A net
+# takes a track only once every net that must pass below it has one.
+proc pack {} {
+    global netsof track supplies below topmost
+    set track [dict create]
+    set height [dict create]
+    dict for {channel nets} $netsof {
+        set left $nets
+        set lanes [list]
+        while {[llength $left]} {
+            set ready [list]
+            foreach net $left {
+                set waiting 0
+                if {[dict exists $below $channel $net]} {
+                    foreach other [dict get $below $channel $net] {
+                        if {![dict exists $track $channel $other]} {set waiting 1}
+                    }
+                }
+                if {!$waiting} {lappend ready $net}
+            }
+            if {![llength $ready]} {error "tracks of $channel cannot be ordered: $left"}
+            set signals [lmap net $left {expr {$net in $supplies ? [continue] : $net}}]
+            if {[dict exists $topmost $channel] && [llength $signals]} {
+                set ready [lmap net $ready {expr {$net in [dict get $topmost $channel] ? [continue] : $net}}]
+            }
+            set wide [lmap net $ready {expr {$net in $supplies || [track_width $channel $net] > 0.2 ? $net : [continue]}}]
+            if {[llength $wide]} {
+                set lane [list [track_width $channel [lindex $wide 0]] [lrange $wide 0 0]]
+            } else {
+                set spans [lmap net $ready {list $net {*}[span $channel $net]}]
+                set end -1e9
+                set chosen [list]
+                foreach item [lsort -real -index 1 $spans] {
+                    lassign $item net x1 x2
+                    if {$x1 > $end + 0.5} {
+                        lappend chosen $net
+                        set end $x2
+                    }
+                }
+                set lane [list 0.2 $chosen]
+            }
+            lappend lanes $lane
+            foreach net [lindex $lane 1] {
+                dict set track $channel $net {}
+                set left [lsearch -all -inline -exact -not $left $net]
+            }
+        }
+        set y 0.0
+        set last 0.0
+        foreach lane $lanes {
+            lassign $lane width nets
+            set half [expr {max($width, 0.37) / 2.0}]
+            set y [expr {$y + $last + $half + 0.3}]
+            foreach net $nets {dict set track $channel $net [list $y $width]}
+            set last $half
+        }
+        dict set height $channel [expr {$y + $last}]
+    }
+    return $height
+}
+
+# Signal spines run on metal4 near the middle of their terminals, where no
+# gate drop passes the landing stack in any channel the spine lands in.
+# Moving a spine changes the packing, so the two are repeated until no
+# spine moves.
+proc spine_clear {x net} {
+    global spines channels track terminals channelof flipped extentof
+    lassign [dict get $extentof $net] low high
+    dict for {other ox} $spines {
+        lassign [dict get $extentof $other] olow ohigh
+        if {$other ne $net && abs($x - $ox) < 0.8 && $olow <= $high && $ohigh >= $low} {return 0}
+    }
+    foreach channel [dict get $channels $net] {
+        set y [lindex [dict get $track $channel $net] 0]
+        foreach terminal $terminals {
+            lassign $terminal row kind gate gx
+            if {$kind ne "gate" || [dict get $channelof $row] ne $channel} continue
+            if {abs($x - $gx) >= 0.8 || ($gate eq $net && abs($x - $gx) < 0.01)} continue
+            set gy [lindex [dict get $track $channel $gate] 0]
+            if {[dict get $flipped $row] ? $gy > $y - 0.8 : $gy < $y + 0.8} {return 0}
+        }
+    }
+    return 1
+}
+
+# Each spine goes where it adds the least track, a shared channel's track
+# counting three times, among the places that are clear.
+set order [list]
+foreach row $rows {
+    set channel [dict get $channelof [lindex $row 0]]
+    if {$channel ni $order} {lappend order $channel}
+}
+set spines [dict create]
+set extentof [dict create]
+set candidates [dict create]
+set rightmost [tcl::mathfunc::max {*}[dict values $rightend]]
+dict for {net names} $channels {
+    if {$net in $supplies || [llength $names] < 2} continue
+    set indices [lmap channel $names {lsearch $order $channel}]
+    dict set extentof $net [list [tcl::mathfunc::min {*}$indices] [tcl::mathfunc::max {*}$indices]]
+    set spans [list]
+    foreach channel $names {
+        set xs [lmap t $terminals {expr {[lindex $t 2] eq $net && [lindex $t 1] ne "outer" && [dict get $channelof [lindex $t 0]] eq $channel ? [lindex $t 3] : [continue]}}]
+        lappend spans [list [expr {[dict get $flipped $channel] ? 3 : 1}] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set costs [list]
+    for {set x 0.5} {$x < $rightmost} {set x [expr {$x + 0.05}]} {
+        set cost 0.0
+        foreach span $spans {
+            lassign $span weight low high
+            set cost [expr {$cost + $weight * max(0.0, $low - $x, $x - $high)}]
+        }
+        lappend costs [list [format %.2f $x] $cost]
+    }
+    set costs [lsort -real -index 1 $costs]
+    dict set candidates $net [lmap c $costs {lindex $c 0}]
+    dict set spines $net [lindex $costs 0 0]
+}
+for {set round 0} {$round < 40} {incr round} {
+    set height [pack]
+    set moved 0
+    dict for {net x} $spines {
+        if {[spine_clear $x $net]} continue
+        foreach candidate [dict get $candidates $net] {
+            if {[spine_clear $candidate $net]} {
+                dict set spines $net $candidate
+                break
+            }
+        }
+        set moved 1
+    }
+    if {!$moved} break
+}
+if {$moved} {error "spines did not settle"}
+
+# rows from the bottom
+set ystart 0.0
+set wells [list]
+set previous ""
+set outertrack [dict create]
+foreach row $rows {
+    lassign $row name tapdiff tapcontact tapnet wellnet flip
+    set highvoltage [string match out_* $name]
+    set channel [dict get $channelof $name]
+    set lift [dict get $gatelift $name]
+    set outernets [dict get $outer $name]
+
+    # An upside-down row has its tap, gate-side tracks and gate vias below
+    # the devices and its channel above.
+    if {$flip} {
+        set tapy [expr {$ystart + 0.5}]
+        set level $tapy
+        foreach net $outernets {
+            set level [expr {$level + 0.8}]
+            dict set outertrack $name $net $level
+        }
+        set gatevia [expr {$level + 1.0}]
+        set diffedge [expr {$gatevia + $lift}]
+        set channelbottom [expr {$diffedge + 0.9}]
+    } elseif {$channel ne $name} {
+        set diffedge [expr {[dict get $channeltop $channel] + 0.9}]
+        set gatevia [expr {$diffedge + $lift}]
+        set level $gatevia
+        foreach net $outernets {
+            set level [expr {$level + 1.0}]
+            dict set outertrack $name $net $level
+        }
+        set tapy [expr {$level + ([llength $outernets] ? 0.8 : 1.0)}]
+    } else {
+        set channelbottom $ystart
+        set diffedge [expr {$ystart + [dict get $height $channel] + ($highvoltage ? 2.2 : 0.9)}]
+        set gatevia [expr {$diffedge + $lift}]
+        set tapy [expr {$gatevia + 1.0}]
+    }
+    if {$channel eq $name} {
+        dict for {net place} [dict get $track $channel] {
+            dict set track $channel $net [list [expr {$channelbottom + [lindex $place 0]}] [lindex $place 1]]
+        }
+        dict set channeltop $channel [expr {$channelbottom + [dict get $height $channel]}]
+    }
+    dict set heights $name [list $diffedge $gatevia]
+
+    # devices, gates up, or down in an upside-down row
+    foreach origin [dict get $origins $name] {
+        lassign $origin instance model finger l drawn x center pitch gx
+        set pmos [string match *pfet* $model]
+        set gatepad [expr {$pmos ? 0.32 : 0.275}]
+        if {$flip} {
+            set bottom [expr {$diffedge - $finger}]
+            box values [um $x] [um [expr {$bottom - 0.44}]] [um $x] [um [expr {$bottom - 0.44}]]
+            magic::gencell sky130::$model $instance w $finger l $l nf $drawn \
+                guard 0 topc 0 botc 1
+            set pady [expr {$bottom - $gatepad}]
+        } else {
+            box values [um $x] [um [expr {$diffedge - ($pmos ? 0.31 : 0.13)}]] \
+                [um $x] [um [expr {$diffedge - ($pmos ? 0.31 : 0.13)}]]
+            magic::gencell sky130::$model $instance w $finger l $l nf $drawn \
+                guard 0 topc 1 botc 0
+            set pady [expr {$diffedge + $finger + $gatepad}]
+        }
+
+        # gate contacts strapped on metal1 and lifted to a via stack just
+        # past the pad
+        set first [expr {$center - ($drawn - 1) / 2.0 * $pitch}]
+        set lastpad [expr {$center + ($drawn - 1) / 2.0 * $pitch}]
+        rect metal1 [expr {$first - 0.115}] [expr {$pady - 0.115}] \
+            [expr {$lastpad + 0.115}] [expr {$pady + 0.115}]
+        set via [expr {$flip ? $pady - 0.715 : $pady + 0.715}]
+        rect metal1 [expr {$gx - 0.115}] [expr {min($pady, $via)}] [expr {$gx + 0.115}] [expr {max($pady, $via)}]
+        via1 $gx $via
+        via2 $gx $via
+        dict set gatevias $name $gx $via
+    }
+    set rowright [dict get $rightend $name]
+    set diffbottom $diffedge
+
+    # tap and rail
     set railwidth [expr {$highvoltage ? 1.2 : 0.6}]
     if {$highvoltage} {
         set left 0.5
@@ -229,14 +615,18 @@ foreach row $rows {
     }
     rect mcon [expr {$left + 0.2}] [expr {$tapy - 0.085}] [expr {$right - 0.2}] [expr {$tapy + 0.085}]
     dict set rail $name [list $tapnet $tapy $railwidth $right]
-    if {$wellnet ne ""} {
-        dict lappend wells $wellnet [list [expr {$left - 0.7}] $wellbottom [expr {$right + 0.7}] $welltop]
+    set box [list [expr {$left - 0.7}] $wellbottom [expr {$right + 0.7}] $welltop]
+    if {$wellnet ne "" && $wellnet eq $previous} {
+        lset wells end [concat [lindex $wells end] [list $box]]
+    } elseif {$wellnet ne ""} {
+        lappend wells [list $box]
     }
+    set previous $wellnet
     set ystart [expr {$tapy + $railwidth / 2.0 + ($highvoltage ? 2.5 : 0.5)}]
 }
 
-# n-wells, one a supply
-dict for {net boxes} $wells {
+# n-wells, one for each run of rows on the same supply
+foreach boxes $wells {
     set x1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 0}]]
     set y1 [tcl::mathfunc::min {*}[lmap b $boxes {lindex $b 1}]]
     set x2 [tcl::mathfunc::max {*}[lmap b $boxes {lindex $b 2}]]
@@ -244,76 +634,55 @@ dict for {net boxes} $wells {
     rect nwell $x1 $y1 $x2 $y2
 }
 
-# supply spines, left of the rows
-set channels [dict create]
-dict for {name nets} $track {
-    foreach net [dict keys $nets] {dict lappend channels $net $name}
-}
-set spinex [dict create]
-set x -1.0
-set last 0.0
-foreach net $supplies {
-    set half [expr {max([spine_width $net], 0.37) / 2.0}]
-    set x [expr {$x - $last - $half - 0.4}]
-    dict set spinex $net $x
-    set last $half
-}
-
-# Signal spines run on metal4 over the rows, near the middle of their
-# terminals, at the first place where no gate drop of another net passes the
-# landing stack in any channel the spine lands in.
-proc spine_clear {x net} {
-    global spines channels track terminals
-    dict for {other ox} $spines {
-        if {abs($x - $ox) < 0.8} {return 0}
-    }
-    foreach name [dict get $channels $net] {
-        set y [lindex [dict get $track $name $net] 0]
-        foreach terminal $terminals {
-            lassign $terminal row kind gate gx
-            if {$row ne $name || $kind ne "gate"} continue
-            if {abs($x - $gx) < 0.8 && [lindex [dict get $track $row $gate] 0] < $y + 0.8} {return 0}
-        }
-    }
-    return 1
-}
-set spines [dict create]
-dict for {net names} $channels {
-    if {$net in $supplies || [llength $names] < 2} continue
-    set xs [lmap t $terminals {expr {[lindex $t 2] eq $net ? [lindex $t 3] : [continue]}}]
-    set start [expr {round(([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) * 50) / 100.0}]
-    for {set step 0} {$step < 1000} {incr step} {
-        set right [expr {$start + $step * 0.05}]
-        set left [expr {$start - $step * 0.05}]
-        if {[spine_clear $right $net]} {dict set spines $net $right; break}
-        if {$left > 0 && [spine_clear $left $net]} {dict set spines $net $left; break}
-    }
-}
-
 # terminal drops
 foreach terminal $terminals {
-    lassign $terminal name kind net tx ty
-    lassign [dict get $track $name $net] y width
+    lassign $terminal name kind net tx
+    lassign [dict get $heights $name] diffedge
+    set flip [dict get $flipped $name]
+    if {$kind ne "sd"} {set gatevia [dict get $gatevias $name $tx]}
+    if {$kind eq "outer"} {
+        set y [dict get $outertrack $name $net]
+        rect metal3 [expr {$tx - 0.15}] [expr {min($y, $gatevia)}] [expr {$tx + 0.15}] [expr {max($y, $gatevia)}]
+        via2 $tx $y
+        continue
+    }
+    lassign [dict get $track [dict get $channelof $name] $net] y width
     if {$kind eq "sd"} {
         set drop [expr {[string match out_* $name] && $width > 1 ? 0.4 : 0.23}]
-        rect metal1 [expr {$tx - $drop/2}] $y [expr {$tx + $drop/2}] [expr {$ty + 0.25}]
+        set ty [expr {$flip ? $diffedge - 0.25 : $diffedge + 0.25}]
+        rect metal1 [expr {$tx - $drop/2}] [expr {min($y, $ty)}] [expr {$tx + $drop/2}] [expr {max($y, $ty)}]
         via1 $tx $y $drop [expr {$width > 1 ? $width - 0.2 : 0.26}]
     } else {
-        rect metal3 [expr {$tx - 0.15}] $y [expr {$tx + 0.15}] $ty
+        rect metal3 [expr {$tx - 0.15}] [expr {min($y, $gatevia)}] [expr {$tx + 0.15}] [expr {max($y, $gatevia)}]
         via2 $tx $y
     }
 }
 
+# drops of one net from both rows of a pair, joined where they nearly meet
+foreach bridge $bridges {
+    lassign $bridge channel kind net x1 x2
+    set y [lindex [dict get $track $channel $net] 0]
+    set layer [expr {$kind eq "sd" ? "metal1" : "metal3"}]
+    set half [expr {$kind eq "sd" ? 0.16 : 0.185}]
+    rect $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
+}
+
 # tracks, from the spine or the leftmost terminal to the rightmost
-dict for {name nets} $track {
+dict for {channel nets} $track {
     dict for {net place} $nets {
         lassign $place y width
-        set xs [lmap t $terminals {expr {[lindex $t 0] eq $name && [lindex $t 2] eq $net ? [lindex $t 3] : [continue]}}]
-        if {[dict exists $spinex $net]} {lappend xs [dict get $spinex $net]}
-        if {[dict exists $spines $net]} {lappend xs [dict get $spines $net]}
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+        lassign [span $channel $net] x1 x2
         rect metal2 $x1 [expr {$y - $width/2}] $x2 [expr {$y + $width/2}]
+
+        # via pads close together on a narrow track are joined
+        set pads [lmap t $terminals {expr {[lindex $t 2] eq $net && [lindex $t 1] ne "outer" && [dict get $channelof [lindex $t 0]] eq $channel ? [lindex $t 3] : [continue]}}]
+        if {[dict exists $spines $net]} {lappend pads [dict get $spines $net]}
+        set pads [lsort -real $pads]
+        foreach a [lrange $pads 0 end-1] b [lrange $pads 1 end] {
+            if {$width < 0.37 && $b - $a < 0.7} {
+                rect metal2 $a [expr {$y - 0.185}] $b [expr {$y + 0.185}]
+            }
+        }
         if {[dict exists $spinex $net]} {
             set sx [dict get $spinex $net]
             set sw [spine_width $net]
@@ -326,6 +695,17 @@ dict for {name nets} $track {
             via3 $sx $y
             dict lappend reach $net $y
         }
+    }
+}
+
+# gate-side supply tracks of the pairs
+dict for {name nets} $outertrack {
+    dict for {net y} $nets {
+        set xs [lmap t $terminals {expr {[lindex $t 0] eq $name && [lindex $t 1] eq "outer" && [lindex $t 2] eq $net ? [lindex $t 3] : [continue]}}]
+        set sx [dict get $spinex $net]
+        rect metal2 $sx [expr {$y - 0.15}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$y + 0.15}]
+        via2 $sx $y [expr {[spine_width $net] - 0.1}] 0.28
+        dict lappend reach $net $y
     }
 }
 
