@@ -22,10 +22,10 @@ set schematic [file join $here .. design pump_driver.spice]
 set rows {
     {out_n mvpsd mvpsc VSS {} 0 {XPH_N XS1_N XW1_N XW2_N XW3_N XOG_N XOB_N}}
     {out_p mvnsd mvnsc VDD VDD 0 {XPH_P XS1_P XW1_P XW2_P XW3_P XOG_P XOB_P}}
-    {logic_n psd psc VSS {} 0 {XT_NA XT_NB XT_C XOI_N XCI_N XCI_C XLT_N XLI_N XLK_N XLH_N
-        @LATE XI7_N XB_NA XB_NB XBI_N @SWP XAI_N}}
-    {logic_p nsd nsc VDDL VDDL 0 {XT_PA XT_PB XOI_P XCI_P XLT_P XLI_P XLK_P XLH_P
-        @LATE XI7_P XB_PA XB_PB XBI_P @SWP XAI_P}}
+    {logic_n psd psc VSS {} 0 {XOI_N XT_NA XT_NB XT_C @LATE XI7_N XB_NA XB_NB XBI_N
+        XCI_N XCI_C XLT_N XLI_N XLK_N XLH_N @SWP XAI_N}}
+    {logic_p nsd nsc VDDL VDDL 0 {XOI_P XT_PA XT_PB @LATE XI7_P XB_PA XB_PB XBI_P
+        XCI_P XLT_P XLI_P XLK_P XLH_P @SWP XAI_P}}
     {early_n psd psc VSS {} 1 {XO_NA XO_NB | XQ1A_NS XQ1A_NL XQ1A_C XQ1A_CN XQ1A_CP |
         XQ1B_NS XQ1B_NL XQ1B_C | XG_NA XG_NB | XQ2A_NS XQ2A_NL XQ2A_C | XI2_N |
         XQ2B_NS XQ2B_NL XQ2B_C | XA_NA XA_NB | XQ3A_NS XQ3A_NL XQ3A_C}}
@@ -256,6 +256,15 @@ foreach row $rows {
     }
 }
 
+# A MOS load in an upside-down row turns its gate contact to the channel
+# and takes its source and drain down to the row's ground rail.
+proc capmode {name device} {
+    global devices flipped supplies
+    lassign [dict get $devices $device] drain gate source body model w l
+    return [expr {[dict get $flipped $name] && [string match *nfet* $model] && $l >= 0.5
+        && $drain eq "VSS" && $source eq "VSS" && $gate ni $supplies}]
+}
+
 # terminals, and the lift from diffusion edge to gate via row
 set terminals [list]
 foreach row $rows {
@@ -263,6 +272,7 @@ foreach row $rows {
     set padtop 0.0
     foreach place [dict get $placed $name] {
         lassign $place instance device model finger l drawn column x lo hi
+        if {[capmode $name $device]} continue
         set pmos [string match *pfet* $model]
         set padtop [expr {max($padtop, $finger + ($pmos ? 0.32 : 0.275) + 0.165)}]
     }
@@ -279,22 +289,28 @@ foreach row $rows {
         set center [expr {$x + ($lo + $hi) / 2.0}]
         set pitch [expr {$l + 0.29}]
         set right [expr {max($right, $x + $hi)}]
+        for {set contact 0} {$contact <= $drawn} {incr contact} {
+            dict set fingerof $name [expr {$center + ($contact - $drawn / 2.0) * $pitch}] $finger
+        }
 
         # source and drain contacts alternate, drain first
+        set cap [capmode $name $device]
         for {set contact 0} {$contact <= $drawn} {incr contact} {
             set cx [expr {$center + ($contact - $drawn / 2.0) * $pitch}]
-            lappend terminals [list $name sd [expr {$contact % 2 ? $source : $drain}] $cx]
+            lappend terminals [list $name [expr {$cap ? "rail" : "sd"}] [expr {$contact % 2 ? $source : $drain}] $cx]
         }
 
         # In a pair a gate on a supply goes to its own track on the gate side.
         set gx [expr {$drawn % 2 ? $center : $center + $pitch / 2.0}]
-        if {[dict get $paired $name] && $gate in $supplies} {
+        if {$cap} {
+            lappend terminals [list $name gatem1 $gate $gx]
+        } elseif {[dict get $paired $name] && $gate in $supplies} {
             lappend terminals [list $name outer $gate $gx]
             if {$gate ni [dict get $outer $name]} {dict lappend outer $name $gate}
         } else {
             lappend terminals [list $name gate $gate $gx]
         }
-        dict lappend origins $name [list $instance $model $finger $l $drawn $x $center $pitch $gx]
+        dict lappend origins $name [list $instance $model $finger $l $drawn $x $center $pitch $gx $cap]
     }
     dict set rightend $name $right
 }
@@ -304,7 +320,7 @@ set channels [dict create]
 set netsof [dict create]
 foreach terminal $terminals {
     lassign $terminal name kind net
-    if {$kind eq "outer"} continue
+    if {$kind in {outer rail}} continue
     set channel [dict get $channelof $name]
     if {![dict exists $netsof $channel] || $net ni [dict get $netsof $channel]} {
         dict lappend netsof $channel $net
@@ -322,12 +338,15 @@ dict for {channel nets} $netsof {
 # of one net that nearly meet are bridged on their track.
 set below [dict create]
 set bridges [list]
-foreach lower [lmap t $terminals {expr {[dict get $flipped [lindex $t 0]] && [lindex $t 1] ne "outer" ? $t : [continue]}}] {
+proc layer {kind} {
+    return [expr {$kind in {sd gatem1} ? "metal1" : "metal3"}]
+}
+foreach lower [lmap t $terminals {expr {[dict get $flipped [lindex $t 0]] && [lindex $t 1] ni {outer rail} ? $t : [continue]}}] {
     lassign $lower name kind net x
     foreach upper $terminals {
         lassign $upper uname ukind unet ux
-        if {$uname eq $name || [dict get $channelof $uname] ne $name || $ukind ne $kind} continue
-        set clearance [expr {$kind eq "sd" ? 0.46 : 0.7}]
+        if {$uname eq $name || [dict get $channelof $uname] ne $name || [layer $ukind] ne [layer $kind]} continue
+        set clearance [expr {[layer $kind] eq "metal1" ? 0.46 : 0.7}]
         set distance [expr {abs($x - $ux)}]
         if {$distance >= $clearance} continue
         if {$net ne $unet} {
@@ -344,7 +363,7 @@ set topmost [dict create]
 foreach net $supplies {
     foreach channel [expr {[dict exists $channels $net] ? [dict get $channels $net] : {}}] {
         if {![dict get $flipped $channel]} continue
-        set users [lsort -unique [lmap t $terminals {expr {[lindex $t 2] eq $net && [lindex $t 1] ne "outer" && [dict get $channelof [lindex $t 0]] eq $channel ? [lindex $t 0] : [continue]}}]]
+        set users [lsort -unique [lmap t $terminals {expr {[lindex $t 2] eq $net && [lindex $t 1] ni {outer rail} && [dict get $channelof [lindex $t 0]] eq $channel ? [lindex $t 0] : [continue]}}]]
         if {$channel ni $users} {dict lappend topmost $channel $net}
     }
 }
@@ -366,7 +385,7 @@ proc span {channel net} {
     set xs [list]
     foreach t $terminals {
         lassign $t name kind tnet x
-        if {$kind ne "outer" && $tnet eq $net && [dict get $channelof $name] eq $channel} {lappend xs $x}
+        if {$kind ni {outer rail} && $tnet eq $net && [dict get $channelof $name] eq $channel} {lappend xs $x}
     }
     if {[dict exists $spinex $net]} {lappend xs [dict get $spinex $net]}
     if {[dict exists $spines $net]} {lappend xs [dict get $spines $net]}
@@ -439,12 +458,14 @@ proc pack {} {
 # gate drop passes the landing stack in any channel the spine lands in.
 # Moving a spine changes the packing, so the two are repeated until no
 # spine moves.
+# Spines that run side by side keep apart, to keep their coupling low.
+set spinepitch 0.8
 proc spine_clear {x net} {
-    global spines channels track terminals channelof flipped extentof
+    global spines channels track terminals channelof flipped extentof spinepitch
     lassign [dict get $extentof $net] low high
     dict for {other ox} $spines {
         lassign [dict get $extentof $other] olow ohigh
-        if {$other ne $net && abs($x - $ox) < 0.8 && $olow <= $high && $ohigh >= $low} {return 0}
+        if {$other ne $net && abs($x - $ox) < $spinepitch && $olow <= $high && $ohigh >= $low} {return 0}
     }
     foreach channel [dict get $channels $net] {
         set y [lindex [dict get $track $channel $net] 0]
@@ -476,7 +497,7 @@ dict for {net names} $channels {
     dict set extentof $net [list [tcl::mathfunc::min {*}$indices] [tcl::mathfunc::max {*}$indices]]
     set spans [list]
     foreach channel $names {
-        set xs [lmap t $terminals {expr {[lindex $t 2] eq $net && [lindex $t 1] ne "outer" && [dict get $channelof [lindex $t 0]] eq $channel ? [lindex $t 3] : [continue]}}]
+        set xs [lmap t $terminals {expr {[lindex $t 2] eq $net && [lindex $t 1] ni {outer rail} && [dict get $channelof [lindex $t 0]] eq $channel ? [lindex $t 3] : [continue]}}]
         lappend spans [list [expr {[dict get $flipped $channel] ? 3 : 1}] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
     set costs [list]
@@ -558,10 +579,20 @@ foreach row $rows {
 
     # devices, gates up, or down in an upside-down row
     foreach origin [dict get $origins $name] {
-        lassign $origin instance model finger l drawn x center pitch gx
+        lassign $origin instance model finger l drawn x center pitch gx cap
         set pmos [string match *pfet* $model]
         set gatepad [expr {$pmos ? 0.32 : 0.275}]
-        if {$flip} {
+        if {$cap} {
+            set bottom [expr {$diffedge - $finger}]
+            box values [um $x] [um [expr {$bottom - 0.13}]] [um $x] [um [expr {$bottom - 0.13}]]
+            magic::gencell sky130::$model $instance w $finger l $l nf $drawn \
+                guard 0 topc 1 botc 0
+            set pady [expr {$diffedge + $gatepad}]
+            rect metal1 [expr {$center - 0.115}] [expr {$pady - 0.115}] \
+                [expr {$center + 0.115}] [expr {$pady + 0.115}]
+            dict set gatevias $name $gx $pady
+            continue
+        } elseif {$flip} {
             set bottom [expr {$diffedge - $finger}]
             box values [um $x] [um [expr {$bottom - 0.44}]] [um $x] [um [expr {$bottom - 0.44}]]
             magic::gencell sky130::$model $instance w $finger l $l nf $drawn \
@@ -615,6 +646,7 @@ foreach row $rows {
     }
     rect mcon [expr {$left + 0.2}] [expr {$tapy - 0.085}] [expr {$right - 0.2}] [expr {$tapy + 0.085}]
     dict set rail $name [list $tapnet $tapy $railwidth $right]
+    dict set railat $name $tapy
     set box [list [expr {$left - 0.7}] $wellbottom [expr {$right + 0.7}] $welltop]
     if {$wellnet ne "" && $wellnet eq $previous} {
         lset wells end [concat [lindex $wells end] [list $box]]
@@ -639,7 +671,12 @@ foreach terminal $terminals {
     lassign $terminal name kind net tx
     lassign [dict get $heights $name] diffedge
     set flip [dict get $flipped $name]
-    if {$kind ne "sd"} {set gatevia [dict get $gatevias $name $tx]}
+    if {$kind in {gate gatem1 outer}} {set gatevia [dict get $gatevias $name $tx]}
+    if {$kind eq "rail"} {
+        set bottom [expr {$diffedge - [dict get $fingerof $name $tx] + 0.25}]
+        rect metal1 [expr {$tx - 0.115}] [dict get $railat $name] [expr {$tx + 0.115}] $bottom
+        continue
+    }
     if {$kind eq "outer"} {
         set y [dict get $outertrack $name $net]
         rect metal3 [expr {$tx - 0.15}] [expr {min($y, $gatevia)}] [expr {$tx + 0.15}] [expr {max($y, $gatevia)}]
@@ -647,7 +684,10 @@ foreach terminal $terminals {
         continue
     }
     lassign [dict get $track [dict get $channelof $name] $net] y width
-    if {$kind eq "sd"} {
+    if {$kind eq "gatem1"} {
+        rect metal1 [expr {$tx - 0.115}] [expr {min($y, $gatevia)}] [expr {$tx + 0.115}] [expr {max($y, $gatevia)}]
+        via1 $tx $y
+    } elseif {$kind eq "sd"} {
         set drop [expr {[string match out_* $name] && $width > 1 ? 0.4 : 0.23}]
         set ty [expr {$flip ? $diffedge - 0.25 : $diffedge + 0.25}]
         rect metal1 [expr {$tx - $drop/2}] [expr {min($y, $ty)}] [expr {$tx + $drop/2}] [expr {max($y, $ty)}]
@@ -662,8 +702,8 @@ foreach terminal $terminals {
 foreach bridge $bridges {
     lassign $bridge channel kind net x1 x2
     set y [lindex [dict get $track $channel $net] 0]
-    set layer [expr {$kind eq "sd" ? "metal1" : "metal3"}]
-    set half [expr {$kind eq "sd" ? 0.16 : 0.185}]
+    set layer [layer $kind]
+    set half [expr {$layer eq "metal1" ? 0.16 : 0.185}]
     rect $layer [expr {$x1 - $half}] [expr {$y - $half}] [expr {$x2 + $half}] [expr {$y + $half}]
 }
 
@@ -675,7 +715,7 @@ dict for {channel nets} $track {
         rect metal2 $x1 [expr {$y - $width/2}] $x2 [expr {$y + $width/2}]
 
         # via pads close together on a narrow track are joined
-        set pads [lmap t $terminals {expr {[lindex $t 2] eq $net && [lindex $t 1] ne "outer" && [dict get $channelof [lindex $t 0]] eq $channel ? [lindex $t 3] : [continue]}}]
+        set pads [lmap t $terminals {expr {[lindex $t 2] eq $net && [lindex $t 1] ni {outer rail} && [dict get $channelof [lindex $t 0]] eq $channel ? [lindex $t 3] : [continue]}}]
         if {[dict exists $spines $net]} {lappend pads [dict get $spines $net]}
         set pads [lsort -real $pads]
         foreach a [lrange $pads 0 end-1] b [lrange $pads 1 end] {
