@@ -260,8 +260,8 @@ foreach row $rows {
 # and takes its source and drain down to the row's ground rail.
 proc capmode {name device} {
     global devices flipped supplies
-    lassign [dict get $devices $device] drain gate source body model w l
-    return [expr {[dict get $flipped $name] && [string match *nfet* $model] && $l >= 0.5
+    lassign [dict get $devices $device] drain gate source body model
+    return [expr {[dict get $flipped $name] && [string match *nfet* $model]
         && $drain eq "VSS" && $source eq "VSS" && $gate ni $supplies}]
 }
 
@@ -501,7 +501,7 @@ dict for {net names} $channels {
         lappend spans [list [expr {[dict get $flipped $channel] ? 3 : 1}] [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
     }
     set costs [list]
-    for {set x 0.5} {$x < $rightmost} {set x [expr {$x + 0.05}]} {
+    for {set x 0.5} {$x < $rightmost + 8.0} {set x [expr {$x + 0.05}]} {
         set cost 0.0
         foreach span $spans {
             lassign $span weight low high
@@ -513,7 +513,7 @@ dict for {net names} $channels {
     dict set candidates $net [lmap c $costs {lindex $c 0}]
     dict set spines $net [lindex $costs 0 0]
 }
-for {set round 0} {$round < 40} {incr round} {
+for {set round 0} {$round < 60} {incr round} {
     set height [pack]
     set moved 0
     dict for {net x} $spines {
