@@ -1,22 +1,14 @@
-# Writes the layout of pump_driver: device rows over routing channels, from the kit's generators
-#
-# Every row of devices has a channel of horizontal metal2 tracks beside it.
-# Source and drain contacts drop to their tracks on metal1, gates rise on
-# metal1 to a via stack and drop to their tracks on metal3. Nets whose spans
-# do not overlap share a track. A net used in more than one channel is joined
-# by a vertical metal4 spine, the supplies by wide metal3 spines left of the
-# rows.
-#
-# The sequencer is folded into two pairs of rows, the early stages left to
-# right and the late ones right to left, so the chain turns at the third
-# pair of stages and every gate that combines an early tap with a late one
-# sits between the two. The n row of a pair is drawn upside down below the
-# p row and the two share one channel, so a chain node never leaves its
-# pair. A "|" starts a column, which the two rows of a pair share, so each
-# stage stands beside the next on both rows.
+# Writes the layout of pump_driver: device rows over shared metal2 channels, from the kit's generators
 
 set here [file dirname [file normalize [info script]]]
 set schematic [file join $here .. design pump_driver.spice]
+
+# The sequencer is folded into two pairs of rows, the early stages running
+# left to right and the late ones right to left, so the chain turns at the
+# third pair of stages and each gate that combines an early and a late tap
+# sits between them. The n row of a pair is drawn upside down below its p
+# row and the two share one channel, so a chain node stays inside its pair.
+# A "|" starts a column that both rows of a pair share.
 
 # rows from the bottom: name, tap (type, contact, net), n-well net, upside down, devices
 set rows {
@@ -233,8 +225,8 @@ foreach row $rows {
 # the last columns of the fold stand one above the other
 set ends [lmap name $fold {dict get $start $name [expr {[dict size [dict get $start $name]] - 1}]}]
 set shift [expr {[lindex $ends 0] - [lindex $ends 1]}]
-set moved [lindex $fold [expr {$shift > 0 ? 1 : 0}]]
-foreach name [list $moved {*}[lmap {r c} $channelof {expr {$c eq $moved && $r ne $moved ? $r : [continue]}}]] {
+set shifted [lindex $fold [expr {$shift > 0 ? 1 : 0}]]
+foreach name [list $shifted {*}[lmap {r c} $channelof {expr {$c eq $shifted && $r ne $shifted ? $r : [continue]}}]] {
     dict for {column x} [dict get $start $name] {
         dict set start $name $column [expr {$x + abs($shift)}]
     }
@@ -289,15 +281,13 @@ foreach row $rows {
         set center [expr {$x + ($lo + $hi) / 2.0}]
         set pitch [expr {$l + 0.29}]
         set right [expr {max($right, $x + $hi)}]
-        for {set contact 0} {$contact <= $drawn} {incr contact} {
-            dict set fingerof $name [expr {$center + ($contact - $drawn / 2.0) * $pitch}] $finger
-        }
 
         # source and drain contacts alternate, drain first
         set cap [capmode $name $device]
         for {set contact 0} {$contact <= $drawn} {incr contact} {
             set cx [expr {$center + ($contact - $drawn / 2.0) * $pitch}]
             lappend terminals [list $name [expr {$cap ? "rail" : "sd"}] [expr {$contact % 2 ? $source : $drain}] $cx]
+            dict set fingerof $name $cx $finger
         }
 
         # In a pair a gate on a supply goes to its own track on the gate side.
