@@ -12,8 +12,8 @@ set schematic [file join $here .. design pump_driver.spice]
 
 # rows from the bottom: name, tap (type, contact, net), n-well net, upside down, devices
 set rows {
-    {out_n mvpsd mvpsc VSS {} 0 {XPH_N XS1_N XW1_N XW2_N XW3_N XOG_N XOB_N}}
-    {out_p mvnsd mvnsc VDD VDD 0 {XPH_P XS1_P XW1_P XW2_P XW3_P XOG_P XOB_P}}
+    {out_n mvpsd mvpsc VSS {} 0 {XS1_N @OG XOG_N @LATE XOB_N @SWP XW1_N XW2_N XW3_N XPH_N}}
+    {out_p mvnsd mvnsc VDD VDD 0 {XS1_P @OG XOG_P @LATE XOB_P @SWP XW1_P XW2_P XW3_P XPH_P}}
     {logic_n psd psc VSS {} 0 {XOI_N XT_NA XT_NB XT_C @LATE XI7_N XB_NA XB_NB XBI_N
         XCI_N XCI_C XLT_N XLI_N XLK_N XLH_N @SWP XAI_N}}
     {logic_p nsd nsc VDDL VDDL 0 {XOI_P XT_PA XT_PB @LATE XI7_P XB_PA XB_PB XBI_P
@@ -33,10 +33,10 @@ set rows {
 set fold {early_n late_n}
 
 # The late stages run right to left, so their devices stand at the right of
-# each column. Gates in the logic rows that take a sequencer tap start near
-# it, at the column named after the mark (@).
+# each column. Gates below the sequencer that take one of its outputs start
+# under it, at the column named after the mark (@).
 set flushright {late_n late_p}
-set marks {LATE {early_n 5} SWP {early_n 7}}
+set marks {OG {early_n 3} LATE {early_n 5} SWP {early_n 7}}
 set ports {VDD VDDL VSS CLK GO PH S1G SW1 SW2 SW3 OG OGB}
 set supplies {VSS VDDL VDD}
 
@@ -236,7 +236,7 @@ foreach name [list $shifted {*}[lmap {r c} $channelof {expr {$c eq $shifted && $
 foreach row $rows {
     lassign $row name
     if {![dict exists $markof $name]} continue
-    set x 0.0
+    set x [expr {[string match out_* $name] ? 1.5 : 0.0}]
     for {set column 0} {[dict exists $width $name $column]} {incr column} {
         if {[dict exists $markof $name $column]} {
             lassign [dict get $marks [dict get $markof $name $column]] row at
@@ -384,9 +384,11 @@ proc span {channel net} {
 
 # Tracks are filled from the channel's bottom, a supply or wide net alone
 # on its track, signals sharing one where their spans leave 0.5 um. A net
-# takes a track only once every net that must pass below it has one.
+# takes a track only once every net that must pass below it has one. Below
+# a row standing on its channel, nets with a spine take the lowest signal
+# tracks, which no gate drop of the row crosses.
 proc pack {} {
-    global netsof track supplies below topmost
+    global netsof track supplies below topmost spines flipped
     set track [dict create]
     set height [dict create]
     dict for {channel nets} $netsof {
@@ -413,6 +415,10 @@ proc pack {} {
                 set lane [list [track_width $channel [lindex $wide 0]] [lrange $wide 0 0]]
             } else {
                 set spans [lmap net $ready {list $net {*}[span $channel $net]}]
+                if {![dict get $flipped $channel]} {
+                    set landing [lmap item $spans {expr {[dict exists $spines [lindex $item 0]] ? $item : [continue]}}]
+                    if {[llength $landing]} {set spans $landing}
+                }
                 set end -1e9
                 set chosen [list]
                 foreach item [lsort -real -index 1 $spans] {
@@ -448,21 +454,29 @@ proc pack {} {
 # gate drop passes the landing stack in any channel the spine lands in.
 # Moving a spine changes the packing, so the two are repeated until no
 # spine moves.
-# Spines that run side by side keep apart, to keep their coupling low.
-set spinepitch 0.8
 proc spine_clear {x net} {
-    global spines channels track terminals channelof flipped extentof spinepitch
+    global spines channels track terminals channelof flipped extentof
     lassign [dict get $extentof $net] low high
     dict for {other ox} $spines {
         lassign [dict get $extentof $other] olow ohigh
-        if {$other ne $net && abs($x - $ox) < $spinepitch && $olow <= $high && $ohigh >= $low} {return 0}
+        if {$other ne $net && abs($x - $ox) < 0.8 && $olow <= $high && $ohigh >= $low} {return 0}
     }
+
+    # A drop of the spine's own net within 0.35 um joins its landing stack,
+    # which then reaches further.
     foreach channel [dict get $channels $net] {
         set y [lindex [dict get $track $channel $net] 0]
+        set clearance 0.8
+        foreach terminal $terminals {
+            lassign $terminal row kind gate gx
+            if {$kind eq "gate" && $gate eq $net && [dict get $channelof $row] eq $channel && abs($x - $gx) < 0.35} {
+                set clearance 1.15
+            }
+        }
         foreach terminal $terminals {
             lassign $terminal row kind gate gx
             if {$kind ne "gate" || [dict get $channelof $row] ne $channel} continue
-            if {abs($x - $gx) >= 0.8 || ($gate eq $net && abs($x - $gx) < 0.01)} continue
+            if {abs($x - $gx) >= $clearance || ($gate eq $net && abs($x - $gx) < 0.35)} continue
             set gy [lindex [dict get $track $channel $gate] 0]
             if {[dict get $flipped $row] ? $gy > $y - 0.8 : $gy < $y + 0.8} {return 0}
         }
@@ -684,7 +698,15 @@ foreach terminal $terminals {
         via1 $tx $y $drop [expr {$width > 1 ? $width - 0.2 : 0.26}]
     } else {
         rect metal3 [expr {$tx - 0.15}] [expr {min($y, $gatevia)}] [expr {$tx + 0.15}] [expr {max($y, $gatevia)}]
-        via2 $tx $y
+
+        # a drop that lands on its own spine's stack joins the stack instead
+        if {[dict exists $spines $net] && abs($tx - [dict get $spines $net]) < 0.35} {
+            set sx [dict get $spines $net]
+            rect metal3 [expr {min($tx - 0.15, $sx - 0.25)}] [expr {$y - 0.25}] \
+                [expr {max($tx + 0.15, $sx + 0.25)}] [expr {$y + 0.25}]
+        } else {
+            via2 $tx $y
+        }
     }
 }
 
