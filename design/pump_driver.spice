@@ -38,17 +38,17 @@ XT_C VSS TM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58
 * kicked past a rail. The chain only toggles on a transfer. Each pump phase
 * is the AND of an earlier tap and the inverse of a later one, and the taps
 * fall again in chain order after CLK rises, so no phase glitches.
-* Every MOS load (XQ*_C) is sized with the drawn wiring of its node, 6 to
-* 10 fF, so that load and wiring give each stage its timed delay at ss_cold.
-* Where the wiring alone reaches that delay the load is kept at minimum
-* length, so the first four stages run about 1 ns late in all.
+* Every MOS load (XQ*_C) is sized together with the drawn wiring of its
+* node, so that load and wiring give the stage its delay at ss_cold. Where
+* the wiring alone already gives that delay the load is left at minimum
+* length, and the first stages then run about 1 ns late in all.
 
 * first pair, S1 open to output switch closed
 XQ1A_NS MID1 T MID1N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ1A_NL MID1N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ1A_PS MID1 T MID1P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQ1A_PL MID1P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ1A_C VSS MID1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ1A_C VSS MID1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; with 6 fF of drawn wiring
 * T has a sharp edge, so the limiter nodes of this first stage are loaded
 * against the switch gate kick
 XQ1A_CN VSS MID1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -57,43 +57,43 @@ XQ1B_NS TAP1 MID1 TAP1N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 a
 XQ1B_NL TAP1N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ1B_PS TAP1 MID1 TAP1P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQ1B_PL TAP1P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ1B_C VSS TAP1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ1B_C VSS TAP1 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; with 8 fF of drawn wiring
 
 * second pair, output switch closed to S2 conducting
 XQ2A_NS MID2 TAP1 MID2N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ2A_NL MID2N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ2A_PS MID2 TAP1 MID2P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQ2A_PL MID2P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ2A_C VSS MID2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ2A_C VSS MID2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; with 7 fF of drawn wiring
 XQ2B_NS TAP2 MID2 TAP2N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ2B_NL TAP2N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ2B_PS TAP2 MID2 TAP2P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQ2B_PL TAP2P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ2B_C VSS TAP2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ2B_C VSS TAP2 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; with 9 fF of drawn wiring
 
 * third pair, the transfer window and C1 refill
 XQ3A_NS MID3 TAP2 MID3N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ3A_NL MID3N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ3A_PS MID3 TAP2 MID3P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQ3A_PL MID3P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ3A_C VSS MID3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1.95 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ3A_C VSS MID3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1.95 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; with 8 fF of drawn wiring
 XQ3B_NS TAP3 MID3 TAP3N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ3B_NL TAP3N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ3B_PS TAP3 MID3 TAP3P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQ3B_PL TAP3P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ3B_C VSS TAP3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1.4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ3B_C VSS TAP3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1.4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; with 8 fF of drawn wiring
 
 * fourth pair, S2 open to output switch released
 XQ4A_NS MID4 TAP3 MID4N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ4A_NL MID4N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ4A_PS MID4 TAP3 MID4P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQ4A_PL MID4P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ4A_C VSS MID4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ4A_C VSS MID4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1.4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; with 6 fF of drawn wiring
 XQ4B_NS TAP4 MID4 TAP4N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ4B_NL TAP4N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ4B_PS TAP4 MID4 TAP4P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQ4B_PL TAP4P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ4B_C VSS TAP4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XQ4B_C VSS TAP4 VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; with 7 fF of drawn wiring
 
 * fifth pair, output switch opening to S1 closed
 * This guard covers the level shifter opening the output switch at VOUT
@@ -104,12 +104,12 @@ XQ5A_NS MID5 TAP4 MID5N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 a
 XQ5A_NL MID5N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=2 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ5A_PS MID5 TAP4 MID5P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQ5A_PL MID5P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ5A_C VSS MID5 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1.05 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ5A_C VSS MID5 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1.05 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; with 8 fF of drawn wiring
 XQ5B_NS TAP5 MID5 TAP5N VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ5B_NL TAP5N VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XQ5B_PS TAP5 MID5 TAP5P VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XQ5B_PL TAP5P VSS VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XQ5B_C VSS TAP5 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XQ5B_C VSS TAP5 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.25 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; with 5 fF of drawn wiring
 
 * tap inverses, which also sharpen the slow tap edges
 XI3_N TAP3B TAP3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
