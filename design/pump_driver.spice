@@ -118,9 +118,7 @@ XI4_N TAP4B TAP4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0
 XI4_P TAP4B TAP4 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI5_N TAP5B TAP5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI5_P TAP5B TAP5 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* late copies of TAP1 and TAP4 for OGB, one starved stage behind
-XI2_N LATE1 MID2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XI2_P LATE1 MID2 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* late copy of TAP4 for OGB, one starved stage behind
 XI6_N LATE4 MID5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XI6_P LATE4 MID5 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XI7_N LATE4B LATE4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -148,14 +146,15 @@ XG_NB GM TAP4B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.2
 XG_PA OGP TAP1 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XG_PB OGP TAP4B VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* OGB low = LATE1 and not LATE4
-* OGB falls one starved stage after OG rises and rises one stage after OG
-* falls. The short overlap at the start holds GATEB down while the output
-* gate falls, and the gap at the end keeps the shifter pull-downs from
-* fighting through the loads.
-XB_NA OBN LATE1 BM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* OGB low = TAP1 and not LATE4
+* OGB falls one gate after OG rises and rises one starved stage after OG
+* falls. OGB used to fall a starved stage late, and over that overlap MN1
+* fought a fully on MP1 in the shifter, which cost about 0.7 pC from VOUT
+* a transfer. The gap at the end keeps the shifter pull-downs from fighting
+* through the loads.
+XB_NA OBN TAP1 BM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XB_NB BM LATE4B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XB_PA OBN LATE1 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XB_PA OBN TAP1 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XB_PB OBN LATE4B VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XBI_N OBP OBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XBI_P OBP OBN VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
