@@ -143,6 +143,16 @@ Charge drawn from VOUT
    slowed the ramp and pulled the unit 3 C2 bottom to -0.51 V at tt, and was
    not kept.
 
+Shifter fight during the OG and OGB overlap
+   With the units and output stage drawn, pump_open read 5.28 V at ss_cold
+   even with the schematic driver, and supply power at tt rose from 38.9
+   to 53.5 uW. OGB fell one starved stage after OG rose, and for that
+   overlap MN2 held GATEB low, so MP1 was fully on while MN1 pulled GATE
+   down. In pump_out_edge at ss_cold a 4.6 ns overlap drew 1.23 pC from
+   VOUT a transfer against 0.52 pC with OGB one gate behind OG. OGB now
+   takes TAP1, one gate behind OG, and LATE1 is gone. Falling before OG
+   was tried too and raised the output stage's stress to 5.51 V.
+
 Kick cancellers too small to draw
    The MIM kick cancellers of 0.6 to 1.4 um were below the smallest MIM
    that the kit's generator draws (2 um). They are now 5 V NMOS gate
@@ -197,7 +207,7 @@ Unloaded dummy inverter
    The dummy output on q had no load, and its Miller kick put 1.98 V on its
    NMOS. It now carries the same 2 fF as CMP.
 
-Trim kick on the drain nodes (open)
+Trim kick on the drain nodes
    A control line that rises while its drain node is near VDDL takes the
    varactor's channel charge into that node. In the whole circuit the
    search steps TRIM5 down and TRIM4 up about 0.8 ns after CLK falls, and
@@ -211,8 +221,35 @@ Trim kick on the drain nodes (open)
    NOR left the line edge fast, because the four drivers still switch it.
    From the kick charge of about 20 fC and a precharge device of about
    3 kohm, a line edge of 2 ns or more would keep dn within 30 mV of VDDL,
-   so the next attempt is a slow line predriver that still holds the line
-   against the precharge kick.
+   so the next attempt was a slow line predriver that still holds the line
+   against the precharge kick. The fix that holds is a load on each line
+   instead: a PMOS gate capacitor to VDDL and an NMOS one to VSS of about 25
+   times the varactor, one driver a line, and a PMOS capacitor on each
+   select node. The line then moves slowly enough that the precharge device
+   absorbs the kick, and comparator_trim_step (TRIM5 moving 0.8 ns and 3 ns
+   after CLK falls) reads 27 to 29 mV over VDDL on the drain nodes.
+   Long-channel decode input inverters were tried on the way and kicked the
+   inverted trim lines to -0.6 V through their gate overlap. Line loads of
+   NMOS capacitors alone were tried too and did not hold the kick.
+
+Comparator output edge
+   With the trim line loads in place, the unloaded minimum output inverter
+   gave CMP a 0.1 ns edge at ff_hot, which kicked the next kit buffer's
+   inner node 78 mV over VDDL. A long output inverter made it worse
+   (2.13 V), because qb's fast edge then kicked CMP and the dummy output
+   through Miller. CMP and the dummy output now carry a W = 1, L = 1 gate
+   capacitor to each rail, which costs 0.065 ns of decision delay and about
+   0.2 uW. In the whole circuit at ff_hot the comparator's worst 1.8 V pair
+   fell from 2.255 V to 1.956 V.
+
+Logic input buffers kicked by EN and RST_N
+   EN and RST_N came through clock_in, whose final stage is sized for the
+   60 fF of CLK, into a single kit buffer input with no wire. The sharp edge
+   kicked the buffer's light inner node to 2.015 V at ff_hot (the kit's
+   cell netlist carries no junction areas). They now come through
+   logic_in, a 5 V input stage and a long minimum output stage with a MOS
+   load, whose edges take 0.4 to 1.1 ns (logic_in_edge, 1.957 V worst
+   pair at ff_hot).
 
 Command benches and the ngspice start-up file
    Without the start-up settings that signoff gives its own runs
@@ -275,6 +312,20 @@ Speed-up ratio drifting with the cap corner
    Trim units of other sizes than the 16 um unit change the share of
    perimeter capacitance between corners. One 16 um unit is used
    throughout.
+
+Tap short after VOUT moves during calibration
+   While CAL was high the INP hold capacitor, from INP to TAP, was one more
+   unit on the divider's lower side (6 to 20). VOUT moving during
+   calibration then reached the tap about 4% short, and the error decayed
+   only with the string's time constant (42 to 44 mV with VOUT held near
+   1.2 V). Its plate now sits on VSS while CAL is high and on TAP while it
+   is low, so when CAL falls both plates land on TAP together. A first cut
+   with a W = 4 PMOS and a W = 1 NMOS put 1.3 and 0.6 kohm behind the
+   capacitor, the kickback differed between the two positions and the
+   trimmed offset reached 5.1 mV. The PMOS is now W = 8 on a VREF well and
+   the NMOS W = 0.85, matched at tt. A resistance behind the INP capacitor
+   alone gave the untrimmed comparator a systematic offset of several mV,
+   so an always-on copy of the NMOS sits behind the INN capacitor.
 
 Tap clamp sizing
    The first power-up clamp, with a weak PMOS pull-up, reached only 0.57 V
@@ -353,12 +404,26 @@ Gate contacts at L = 0.15 um with several fingers
    so the driver's multi-finger logic gates are drawn as parallel
    single-finger devices, which LVS merges.
 
-Wiring of the drawn driver (open)
-   With one metal2 track a net under each device row, the extracted timing
-   chain taps carry 30 to 36 fF against 2 fF estimated, the sequence margin
-   collapses and the open-loop VOUT of the drawn driver reads 1.98 V at
-   ss_cold. A denser placement, or a chain sized for about 30 fF a node, is
-   still to be done.
+Wiring of the drawn driver
+   The first drawing ran every driver net on its own full-width metal2
+   track with metal4 spines across the cell. The timing chain taps carried
+   30 to 36 fF against 2 fF estimated, the sequence ran past the next
+   rising CLK edge and the open-loop VOUT read 1.98 V at ss_cold. The chain
+   is now folded into two pairs of rows that share a channel, with each
+   gate that reads a tap in the column beside it, and its nodes carry 5 to
+   9 fF. The contacts and via stacks of six to eight terminals alone give
+   about 4 fF, so local routing cannot do much better.
+
+Chain loads sized with their wiring
+   Even 5 to 9 fF of wiring is comparable to a MOS load, which at ss_cold
+   is depleted over most of its swing and gives about half its gate area's
+   capacitance. Each XQ*_C is now sized so that it and its node's drawn
+   wiring give the delay of the unloaded schematic at ss_cold, and every
+   stage keeps a MOS load so that its delay still follows the corners.
+   Retiming against the old estimated wire loads instead cost 4 ns of
+   sequence margin in pump_open, because an ideal-supply driver bench
+   misses the local rail's sag. Every load change is checked in pump_open
+   or driver_sequence.
 
 GATEB wiring in the drawn output stage
    The first drawing of pump_out gave 5.17 V of open-loop VOUT at ss_cold.

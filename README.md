@@ -9,7 +9,7 @@ A switched Cockcroft-Walton pump of three doubler units charges a 50 pF MIM rese
                            │                      ▲ GO            (pump_unit1..3      ├─ 1 uA sensor load
                            │                      │                + pump_out)        └─ divider ─► TAP
                            ▼                      │                                                  │
- EN, RST_N ─► clock_in ─► cal_fsm ── PUMP_EN ─► and2b ◄── CMP                                       ▼
+ EN, RST_N ─► logic_in ─► cal_fsm ── PUMP_EN ─► and2b ◄── CMP                                       ▼
                            │   ▲ CMP       TRIM[6:0]     CAL                                   cal_mux
                            │   └──── comparator (StrongARM + trim) ◄── INP/INN ◄────────────────┘  ▲
                            └─► READY                                                         VREF ─┘
@@ -60,11 +60,24 @@ The whole-circuit bench keeps VREF at full value from t = 0 and also prints the 
 | divider | VOUT TAP VSS | 25 equal res_xhigh_po segments, the upper 14 on an n-well tied to VOUT, and a speed-up pair of 16 um MIM units |
 | cal_mux | VDDL VSS TAP VREF CAL INP INN | transmission gates, hold capacitors and the tap clamp that holds TAP at ground until VDDL is valid |
 | comparator | VDDL VSS CLK INP INN TRIM6 ... TRIM0 CMP | StrongARM latch, SR latch, trim array |
-| clock_in | VDDL VSS CLKIN CLK | input buffer from VDD levels |
+| clock_in | VDDL VSS CLKIN CLK | clock input buffer from VDD levels |
+| logic_in | VDDL VSS PAD OUT | slow input buffer for EN and RST_N |
 | cal_fsm | clk rst_n en cmp, trim[6:0] cal pump_en ready | rtl/cal_fsm.sv |
 | lilheap | VDD VSS CLKIN VREF EN RST_N VOUT READY | the top level, design/lilheap.spice |
 
 Circuits are hand-written SPICE in design/, one block a file. Benches are plain ngspice decks or short Python commands in benches/. The logic runs in ngspice's d_cosim through Verilator, behind sky130_fd_sc_hd buffers at transistor level (benches/cal_fsm_cosim.spice). The design review is in doc/design_review.rst and the failures met on the way are in doc/design_notes.rst.
+
+## Layout
+
+The pump core and its driver are drawn in Magic from the kit's device generators, one Tcl script a cell in layout/ (`make layout` writes build/gds/CELL.gds). Each is DRC clean and matches its schematic in LVS, and every whole-circuit row simulates them extracted. The other blocks are still simulated as schematics with estimated wire loads.
+
+| Cell | Area (um2) | Wiring (fF) |
+|---|---|---|
+| pump_unit1, pump_unit2, pump_unit3 | 6745.5 each | 368, 360, 364 |
+| pump_out | 1025.8 | 84 |
+| pump_driver | 5741.4 | 545 |
+
+Wiring is the total extracted capacitance of each cell from `signoff run signoff/lilheap_pump.toml --only drc,lvs,pex` on the commit that added this table. The plots in doc/layout/ are written by `make plots` from the built GDS.
 
 ## Sign-off
 
