@@ -126,8 +126,13 @@ been made yet, the entry says so.
        rail is fed through 8 kohm, and the driver's taps toggle only on a
        transfer.
      - open_loop_vout row (pump_open at ss_cold), 5.824 V settled in the
-       sign-off run; 5.501 V at ss, 1.62 V, -20 C with low passives
-       (crossings run)
+       sign-off run of the second revision (schematic); 5.501 V at ss,
+       1.62 V, -20 C with low passives (crossings run). Drawn and
+       extracted, the units and output stage took it to 5.28 V, and OGB
+       now falls with OG, which ends a fight in the output stage's level
+       shifter: open_loop_vout_drawn (signoff/lilheap_pump.toml, every
+       pump cell extracted) reads 5.461 V at ss_cold in a signoff sim run
+       of commit 96e2906. The crossings are not run extracted yet.
    * - R9
      - The transfer window and guard taps ended on res_xhigh_po against
        MIM, which moves with the passives corners and has no temperature
@@ -165,7 +170,9 @@ been made yet, the entry says so.
      - C1 is two and C2 one 28 um MIM unit, the rail has three 30 um units,
        the cancellers are 5 V NMOS gate capacitors, and each unit is its own
        leaf cell (pump_unit1 to pump_unit3).
-     - LVS of the drawn pump, not run yet (the layout is not drawn)
+     - DRC and LVS of the five drawn pump cells in
+       signoff/lilheap_pump.toml, clean and matched; a planted slip (unit
+       2's S2 drawn at unit 3's width) fails LVS
    * - R13
      - With VREF present before the supply, cal_mux's PMOS gates charged
        the tap from VREF while VDDL was low. In the whole circuit at ff_hot
@@ -184,11 +191,13 @@ been made yet, the entry says so.
        own capacitance no longer loads the tap. The pair uses one 16 um MIM
        unit throughout, and the INP hold capacitor goes from INP to TAP, so
        CAL falling dumps no charge.
-     - tap_tracking row (divider_track, sign-off run): 0.1 to 4.8 mV on the
-       cold start, the steps, the overshoot and the second enable, but 39.5
-       to 44.4 mV on the case with VOUT near 1.2 V through calibration,
-       where the INP hold capacitor adds to the lower side while CAL is
-       high; a listed miss
+     - tap_tracking row (divider_track). The INP hold capacitor's plate now
+       sits on VSS while CAL is high and moves to TAP with CAL's fall, so
+       it no longer adds to the lower side during calibration. The worst
+       case, VOUT held near 1.2 V through calibration, went from 39.5 to
+       44.4 mV to 9.2 to 9.6 mV at the three corners (signoff sim runs of
+       the change), and 9.2 and 9.4 mV at ff_hot_high_rc and
+       ss_cold_low_rc.
    * - R15
      - stress_5v 5.516 V at ss_cold on the output switch, stress_1v8
        2.183 V at ff_hot, unit 3's C2 bottom at -0.393 V at ff_hot, and the
