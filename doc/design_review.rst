@@ -205,9 +205,14 @@ been made yet, the entry says so.
      - blocks stress_5v and stress_1v8
      - The output well is tied to TOP during transfers and clamped by a
        native diode at low voltage. Unit 3's C2 bottom has a native clamp.
-       The driver's and comparator's floating nodes carry MOS loads, and
-       every trim line four drivers.
-     - Sign-off run: stress_5v 5.289 to 5.364 V, output_well_forward
-       0.244 to 0.302 V, c2_bottom_u3 -0.126 to -0.230 V, all met;
-       stress_1v8 1.818 V at ss_cold, 2.010 V at tt and 2.255 V at
-       ff_hot, a listed miss (the comparator's drain node kick)
+       The driver's and comparator's floating nodes carry MOS loads. Each
+       trim line has one driver and gate-capacitor loads of about 25
+       times its varactor, CMP carries a gate capacitor to each rail, and
+       EN and RST_N come through the slow logic_in buffer.
+     - Third revision, extracted pump core and driver (sign-off run of
+       a533188): stress_5v 5.347 to 5.4999 V (no margin at ss_cold),
+       output_well_forward 0.233 to 0.301 V, C2 bottoms -0.183 to
+       -0.255 V, all met; stress_1v8 1.775 V at ss_cold and 1.909 V at tt,
+       but 2.028 V at ff_hot on the drawn driver's T node at the first CLK
+       edge, a listed miss. comparator_trim_step holds the comparator's
+       own kick at 1.80 to 1.96 V.
