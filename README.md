@@ -18,7 +18,7 @@ A switched Cockcroft-Walton pump of three doubler units charges a 50 pF MIM rese
 
 ## Results
 
-The pump core (pump_unit1 to pump_unit3 and pump_out) and pump_driver are drawn, and every whole-circuit and pump row below simulates them extracted from their layouts. The other blocks are schematics (kit devices with junction areas and estimated wire loads). Figures come from the `signoff run` that `.ci/run` made on a clean clone of commit a533188, at the corner given. No model exists yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
+The pump core (pump_unit1 to pump_unit3 and pump_out) and pump_driver are drawn, and every whole-circuit and pump row below simulates them extracted from their layouts. The other blocks are schematics (kit devices with junction areas and estimated wire loads). Figures come from the `signoff run` that `.ci/run` made on a clean clone of commit a533188, at the corner given; where the run reports only the worst value, the other corners come from `signoff sim` runs of the same netlists, which gave the same worst values. No model exists yet. Corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C, high R and C) and ff_hot (ff, 1.98 V, 85 C, low R and C).
 
 | Row | Limit | Source | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|---|
@@ -30,18 +30,18 @@ The pump core (pump_unit1 to pump_unit3 and pump_out) and pump_driver are drawn,
 | Open-loop VOUT at 1.25 uA, settled (V) | 5.4 min | extracted pump | | 5.461 | | met |
 | Largest pair on a 5 V MOS (V) | 5.5 max | extracted pump | 5.431 | 5.4999 | 5.347 | met, with no margin at ss_cold |
 | Largest pair on a 1.8 V MOS (V) | 1.98 max | extracted pump | 1.909 | 1.775 | 2.028 | missed at ff_hot |
-| Comparator offset after trim, 10 samples (mV) | 2 max | schematic | OFFSET | | | met |
-| Trim range, smaller direction (mV) | 40 min | schematic | RANGE | | | met |
-| Largest trim step (mV) | 2 max | schematic | STEP | | | met |
-| Comparator drains, trim line moving after CLK falls (V) | 1.98 max | schematic | TRIMSTEP | | | met |
+| Comparator offset after trim, 10 samples (mV) | 2 max | schematic | worst 1.74 over all corners | | | met |
+| Trim range, smaller direction (mV) | 40 min | schematic | | 45.4 (worst) | | met |
+| Largest trim step (mV) | 2 max | schematic | worst 1.46 over all corners | | | met |
+| Comparator drains, trim line moving after CLK falls (V) | 1.98 max | schematic | | | 1.961 (worst) | met |
 | Lowest C2 bottom, units 1 to 3 (V) | -0.3 min | extracted pump | -0.230 | -0.183 | -0.255 | met |
 | Output well forward voltage (V) | 0.4 max | extracted pump | 0.278 | 0.233 | 0.301 | met |
 | Unresolved decisions 10 ns after the edge | 0 max | extracted pump | 0 | 0 | 0 | met |
 | Last pump edge to the next rising CLK edge (ns) | 10 min | extracted pump | 29.4 | 12.4 | 34.3 | met |
 | Stack top, first transfer after a 2 us skip (V) | 5.5 max | extracted pump | | | 5.418 | met |
-| Divider ratio error at 5.0 V, 10 samples, VOUT-referred (mV) | -20 to 20 | schematic | RATIO | | | met |
-| Tap error after disturbances, VOUT-referred (mV) | 15 max | schematic | TAPT | | | met |
-| Tap 1 us after CAL falls, VREF present before the supply (mV) | 15 max | schematic | TAPP | | | met |
+| Divider ratio error at 5.0 V, 10 samples, VOUT-referred (mV) | -20 to 20 | schematic | within 10.03 of zero over all corners | | | met |
+| Tap error after disturbances, VOUT-referred (mV) | 15 max | schematic | 9.34 | 9.16 | 9.59 | met |
+| Tap 1 us after CAL falls, VREF present before the supply (mV) | 15 max | schematic | 4.69 | 4.68 | 7.95 | met |
 | Model rows, logic bench and flow | | | | | | not built yet |
 
 The drawn pump's own configuration (signoff/lilheap_pump.toml) holds the open-loop row on the pump alone, with every pump cell extracted, and checks DRC and LVS of the five drawn cells. Every unmet row is listed with its reason in signoff/pending, as are the whole-circuit crossings, which have not been run on the drawn pump yet. The crossings of the schematic and of the rail and clock input are in doc/crossings.rst.
@@ -80,7 +80,7 @@ Wiring is the total extracted capacitance of each cell from `signoff run signoff
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Python 3 with NumPy and pytest (which `.ci/run` installs when missing), and the sky130A PDK under PDK_ROOT. signoff runs every bench at the typical, slow and fast corners and holds each figure to its limit in signoff/lilheap.limits.toml (signoff/lilheap.toml) and, for the drawn pump core and driver, in signoff/lilheap_pump.limits.toml (signoff/lilheap_pump.toml, whose layouts are still to come). The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, which is the state of this revision. On the revision's clean-clone run, `.ci/run` took 54 minutes on 8 cores and about 253 core-minutes of CPU, while a crossings run shared the machine. That is above the 150 core-minutes that CI aims at, so a 2-core machine would need about two hours. Most of it is the three whole-circuit runs (35 to 50 minutes each) and divider_track (14 minutes a corner).
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Python 3 with NumPy and pytest (which `.ci/run` installs when missing), and the sky130A PDK under PDK_ROOT. signoff runs every bench at the typical, slow and fast corners and holds each figure to its limit in signoff/lilheap.limits.toml (signoff/lilheap.toml) and, for the drawn pump core and driver, in signoff/lilheap_pump.limits.toml (signoff/lilheap_pump.toml). The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, which is the state of this revision. On the clean-clone run of commit a533188, `.ci/run` took 34 minutes on 8 cores and 177 core-minutes of CPU (user and system time), above the 150 core-minutes that CI aims at, so a 2-core machine needs about 90 minutes. Most of it is the three whole-circuit runs with the extracted pump (about 48 core-minutes at ss_cold, 36 at tt and 26 at ff_hot). ngspice's KLU solver gave no gain on this circuit (196 s against 203 s for the first 8 us at tt), because the time goes into device evaluation.
 
 ## Running
 
