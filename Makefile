@@ -15,7 +15,7 @@ TEST_SOURCES  := tests/rtl/cal_fsm_tb.sv
 MODEL_SOURCES := model/lilheap_pump.sv model/lilheap_divider.sv model/lilheap_comparator.sv model/lilheap_model.sv
 LOGIC_BENCHES := $(RTL_TEST)/logic_tb.vvp $(RTL_TEST)/logic_reset_tb.vvp
 
-.PHONY: all cosim saves layout plots flow datasheet test test-python test-rtl crossings clean
+.PHONY: all cosim saves layout plots flow datasheet test test-python test-rtl crossings power-breakdown clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SAVES   := $(BUILD)/save/top_save.spice
@@ -143,5 +143,10 @@ $(BUILD)/crossings/%.out:
 	 signoff sim benches/crossings.toml $$bench --corner $$corner --out $(BUILD)/crossings/run.$* > $@ 2>&1; \
 	 echo "$* exit $$?" > $@.status
 
+# supply charge by block, per skipped cycle and per transfer, at tt
+power-breakdown: all
+	python3 benches/power_breakdown.py deck $(BUILD)/power/power_breakdown.sp
+	signoff sim benches/crossings.toml power_breakdown --corner tt --out $(BUILD)/power/run | tee $(BUILD)/power/summary.txt
+
 clean:
-	rm -rf $(COSIM) $(RTL_TEST) $(BUILD)/gds $(BUILD)/save $(BUILD)/logs $(BUILD)/crossings $(BUILD)/flow $(BUILD)/logic
+	rm -rf $(COSIM) $(RTL_TEST) $(BUILD)/gds $(BUILD)/save $(BUILD)/logs $(BUILD)/crossings $(BUILD)/flow $(BUILD)/logic $(BUILD)/power

@@ -18,6 +18,24 @@ Cw_rst_n rst_n_b VSS 4f
 Cw_en    en_b    VSS 4f
 Cw_cmp   cmp_b   VSS 4f
 
+* supply current
+* The logic in d_cosim draws no supply current, so its current is drawn
+* here as the flow's power report gives it (routed cal_fsm, typical
+* Liberty, 1.8 V, 10 MHz): 16.7 uW with the state registers clocked and
+* 1.11 uW with the clock gate closed, as it is once READY and EN are both
+* high. Each is an equivalent capacitance switched once a clock period
+* (515 fF and 34.3 fF), drawn as its cycle average, so the current follows
+* VDDL. A filtered copy of the clock marks when the clock runs, because
+* nothing switches before the first edge.
+.param logic_clocked=515f logic_gated=34.3f clock_rate=10meg
+Eclock_copy clock_copy VSS clk_b VSS 1
+Rclock_copy clock_copy clock_level 100k
+Cclock_copy clock_level VSS 2p
+Blogic VDDL VSS I = {clock_rate} * V(VDDL, VSS)
++ * min(1, max(0, 4 * V(clock_level, VSS) / max(V(VDDL, VSS), 0.1)))
++ * ({logic_gated} + ({logic_clocked} - {logic_gated})
++ * (1 - u(V(ready_a, VSS) - 0.5 * V(VDDL, VSS)) * u(V(en_b, VSS) - 0.5 * V(VDDL, VSS))))
+
 * analog to digital
 Aclk   [clk_b]   [clk_d]   cal_fsm_in
 Arst_n [rst_n_b] [rst_n_d] cal_fsm_in

@@ -148,6 +148,24 @@ def sequence_margin(time, clk, clk_level, outputs, out_level, after):
     return worst, transfers
 
 
+def transfer_average(time, wave, og, level, start, stop):
+    """Average of wave over a whole number of transfer periods inside [start, stop].
+
+    The span runs from the first rising OG edge in the window to the last, so
+    one transfer more or less at the window's ends does not move the figure.
+    Returns (average, transfer periods).
+    """
+    rises = crossings(time, og, level)
+    rises = rises[(rises >= start) & (rises <= stop)]
+    if len(rises) < 2:
+        raise FigureError("fewer than two transfers between %.3g and %.3g s" % (start, stop))
+    first, last = float(rises[0]), float(rises[-1])
+    grid = np.concatenate(([first], time[(time > first) & (time < last)], [last]))
+    values = np.interp(grid, time, wave)
+    mean = float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(grid)) / (last - first))
+    return mean, len(rises) - 1
+
+
 def figures(signals):
     """signals: dict of the NODES keys to (time, samples) pairs on one time base."""
     time = signals["time"]
@@ -175,7 +193,9 @@ def figures(signals):
     keep = time >= start
     out["ripple_mv"] = 1e3 * float(vout[keep].max() - vout[keep].min())
     power = signals["vdd"] * -signals["supply"]
-    out["power_uw"] = 1e6 * average(time, power, start, t_end)
+    mean, periods = transfer_average(time, power, signals["og"], half, start, t_end)
+    out["power_uw"] = 1e6 * mean
+    out["power_transfer_periods"] = periods
 
     t_band = settle_time(time, vout, low, high)
     ready_ok = len(ready_edges) > 0 and not np.any(ready_falls > ready_edges[0])
@@ -214,6 +234,12 @@ def figures(signals):
     out["well_forward_max_v"] = float(
         (np.maximum(signals["top"], vout) - signals["well"]).max()
     )
+    # well above VOUT in regulation, after READY
+    if len(ready_edges):
+        after = time >= ready_edges[0]
+        out["well_above_vout_max_v"] = float((signals["well"][after] - vout[after]).max())
+    else:
+        notes.append("well_above_vout_max_v not measured: READY never rose")
     for unit in (1, 2, 3):
         out["c2_bottom_min_u%d_v" % unit] = float(signals["bottom%d" % unit].min())
 

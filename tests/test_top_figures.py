@@ -185,3 +185,46 @@ def test_sequence_margin_without_transfer():
     time, phase, clk = clocked()
     idle = np.zeros_like(time)
     assert top_figures.sequence_margin(time, clk, 1.7, [idle], 1.8, 0.0) == (None, 0)
+
+
+def test_transfer_average_spans_whole_transfer_periods():
+    time = np.arange(0, 6e-6, 1e-9)
+    og = np.zeros_like(time)
+    for rise in (1e-6, 3e-6, 4e-6):
+        og[(time >= rise) & (time < rise + 20e-9)] = 1.8
+    low = np.where((time >= 1e-6) & (time < 3e-6), 2.0, np.where((time >= 3e-6) & (time < 4e-6), 5.0, 100.0))
+    mean, periods = top_figures.transfer_average(time, low, og, 0.9, 0.5e-6, 5.5e-6)
+    assert periods == 2
+    assert mean == pytest.approx(3.0, abs=0.02)
+    high = np.where((time >= 1e-6) & (time < 3e-6), 5.0, np.where((time >= 3e-6) & (time < 4e-6), 2.0, 100.0))
+    mean, _ = top_figures.transfer_average(time, high, og, 0.9, 0.5e-6, 5.5e-6)
+    assert mean == pytest.approx(4.0, abs=0.02)
+
+
+def test_transfer_average_needs_two_transfers():
+    time = np.arange(0, 2e-6, 1e-9)
+    og = np.where((time > 1e-6) & (time < 1.02e-6), 1.8, 0.0)
+    with pytest.raises(top_figures.FigureError):
+        top_figures.transfer_average(time, np.ones_like(time), og, 0.9, 0.0, 2e-6)
+
+
+def test_power_follows_the_transfer_charge():
+    signals = record()
+    signals["supply"] = -np.where(signals["og"] > 0.9, 100e-6, 10e-6)
+    out, _ = top_figures.figures(signals)
+    # per 100 ns: four 5 ns intervals around the pulse average 110, 200, 200, 110 uA
+    assert out["power_uw"] == pytest.approx(1.8 * 23.5, rel=1e-3)
+    assert out["power_transfer_periods"] == 149
+
+
+def test_well_above_vout_after_ready_only():
+    signals = record()
+    time = signals["time"]
+    before = (time > 10e-6) & (time < 10.05e-6)
+    after = (time > 30e-6) & (time < 30.02e-6)
+    signals["well"] = np.where(before, signals["vout"] + 0.9, signals["well"])
+    out, _ = top_figures.figures(signals)
+    assert out["well_above_vout_max_v"] == pytest.approx(0.15, abs=1e-6)
+    signals["well"] = np.where(after, signals["vout"] + 0.4, signals["well"])
+    out, _ = top_figures.figures(signals)
+    assert out["well_above_vout_max_v"] == pytest.approx(0.4, abs=1e-6)

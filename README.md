@@ -137,3 +137,9 @@ Run every block bench and the whole-circuit bench once at the four crossings of 
 ```
 make crossings
 ```
+
+Split the whole circuit's supply charge by block, per skipped cycle and per transfer, at tt (one whole-circuit run with a 0 V meter on every supply pin, about 40 minutes, outside CI). The figures land in build/power/summary.txt:
+
+```
+make power-breakdown
+```
