@@ -360,6 +360,88 @@ Clamp through a cold calibration
    CAL fell, lagged through the ramp, and VOUT overshot to 5.47 V. That
    clamp was taken out again.
 
+Supply power
+------------
+
+Where the power goes
+   The whole circuit at tt splits its supply charge as below, by block and
+   by cycle, in the last 15 us of the run (149 cycles, 32 of them
+   transfers). The figures come from make power-breakdown on commit
+   e5b0a17, with the pump core and driver extracted and the other blocks
+   schematic, and the logic's current drawn as the next note says. A
+   skipped cycle takes 0.67 pC from VDD and a transfer 12.3 pC, so the
+   transfers carry 83% of the 57.1 uW.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Per skipped cycle (pC)
+        - Per transfer (pC)
+        - Power (uW)
+        - Plan (uW)
+      * - Pump units, D1 refill from VDD
+        - 0.000
+        - 5.80
+        - 22.4
+        - 16 (pump) and 5 (parasitics)
+      * - Driver, 5 V stages (PH, S1G, SW1 to SW3, OG, OGB)
+        - 0.054
+        - 5.21
+        - 20.9
+        - 3 (with its VDDL stages)
+      * - Driver, VDDL stages
+        - 0.048
+        - 1.14
+        - 5.1
+        -
+      * - Comparator
+        - 0.163
+        - 0.092
+        - 2.7
+        - 7
+      * - Clock input
+        - 0.169
+        - 0.159
+        - 3.0
+        - 4
+      * - Logic and its interface buffers
+        - 0.078
+        - 0.079
+        - 1.4
+        -
+      * - Pulse-skipping gate and CMP buffer
+        - 0.013
+        - 0.026
+        - 0.3
+        -
+      * - Local rail bleed
+        - 0.143
+        - -0.171
+        - 1.4
+        -
+
+   The output stage draws 0.85 pC a transfer back from VOUT (its shifter,
+   the switch gate, the well and the drag onto TOP3), of which 0.40 pC
+   flows out of its TOP pin into TOP3 and unit 3's C2 bottom while the
+   switch closes ahead of S2. The net charge that VOUT keeps is 0.57 pC
+   a transfer, so the stack must move 1.42 pC. Every pC drawn back from
+   VOUT is moved again by the units and by PH, which is why the units and
+   the driver's 5 V stages, the two terms that scale with the stack's
+   charge, stand at 43 uW against the plan's 21 uW. The skipped cycles
+   cost 11 uW, close to the plan's comparator, clock and latch budget.
+
+Logic supply missing from the whole circuit
+   The state machine ran in d_cosim and drew nothing from VDDL, although
+   the flow's power report gives 16.7 uW with its registers clocked
+   (calibration and the ramp) and 1.11 uW with the clock gate closed. The
+   logic stand-in now draws that power from VDDL as an equivalent
+   capacitance switched once a clock period (515 fF clocked, 34.3 fF
+   gated), averaged over the cycle and gated as the clock gate is, from the
+   first clock edge on. That is about 9 uA through the rail while the
+   clock runs. Its charge is drawn as a cycle average, so the dip that
+   0.9 pC at each clock edge would put on VDDL is not simulated.
+
 Logic and tools
 ---------------
 
