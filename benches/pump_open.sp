@@ -46,7 +46,9 @@ cwog og 0 10f
 cwogb ogb 0 10f
 
 * reservoir and load
-xres vout 0 reservoir
+* VRES reads the charge that each transfer draws from the reservoir.
+vres vout reservoir 0
+xres reservoir 0 reservoir
 iload vout 0 {iload}
 cwvout vout 0 50f
 
@@ -68,7 +70,7 @@ set num_threads=1
 save v(vdd) v(vddl) v(vout) v(clk) v(ph) v(s1g) v(og) v(ogb) v(sw1) v(sw2) v(sw3)
 + v(xcore.top1) v(xcore.top2) v(xcore.top3)
 + v(xcore.xu1.b) v(xcore.xu2.b) v(xcore.xu3.b) v(xcore.xu1.a) v(xcore.xu2.a) v(xcore.xu3.a)
-+ v(xcore.xout.well) i(vsupply) v(td1g) v(td1s) v(td2g) v(td2s)
++ v(xcore.xout.well) i(vsupply) i(vres) v(td1g) v(td1s) v(td2g) v(td2s)
 
 * first run, from the skip
 * VOUT is sampled in the high half of CLK, after each transfer has ended.
@@ -159,6 +161,8 @@ repeat 4
     break
   end
 end
+write pump_open.raw v(vout) v(og) v(xcore.top3) v(xcore.xu3.b) v(xcore.xout.well) i(vsupply) i(vres)
+shell python3 $ROOT/benches/well_kick.py pump_open.raw --well xcore.xout.well --vout vout --og og --reservoir vres --supply vsupply --after 2e-6
 let vout_v = late
 let vout_drift_mv = (late - before)*1e3
 let settling_runs = $runs

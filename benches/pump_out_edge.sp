@@ -90,5 +90,6 @@ echo "top_peak_v = $&top_peak_v"
 echo "well_forward_max_v = $&well_forward_max_v"
 echo "charge_per_transfer_pc = $&charge_per_transfer_pc"
 shell python3 $ROOT/benches/stress_scan.py run.sp pump_out_edge.raw
+shell python3 $ROOT/benches/well_kick.py pump_out_edge.raw --well xdut.well --vout vout
 .endc
 .end

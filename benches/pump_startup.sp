@@ -50,6 +50,7 @@ set num_threads=1
 save v(vdd) v(vout) v(og) v(s1g) v(xcore.top1) v(xcore.top2) v(xcore.top3)
 + v(xcore.xu1.b) v(xcore.xu2.b) v(xcore.xu3.b) v(xcore.xout.gate) v(xcore.xout.well)
 tran 0.5n 36u 0 0.5n
+write pump_startup.raw
 let index = vector(length(time))
 let big = 1e12
 

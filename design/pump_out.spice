@@ -13,6 +13,14 @@ XMO TOP GATE VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 nf=2 ad=3 as=6 pd
 XMW1 WELL VOUT TOP WELL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=1 as=1 pd=5 ps=5 ; charges only the well
 XMW2 WELL TOP VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=1 as=1 pd=5 ps=5 ; charges only the well
 
+* well capacitor
+* Closing the switch lifts TOP by about 3 V in a nanosecond while the well
+* pair is off, and TOP couples to the well through the drain junctions and
+* the clamp. Without this capacitor the well rose 0.5 to 0.75 V above VOUT
+* on every transfer. The well is the top plate, so the bottom plate's
+* capacitance to the substrate lands on VOUT.
+XCW WELL VOUT sky130_fd_pr__cap_mim_m3_1 W=14 L=14 ; 0.4 pF, about ten times the coupling from TOP
+
 * well tie during a transfer
 * While the switch conducts, TOP and VOUT are never a threshold apart, so the
 * pair is off while VOUT climbs and the drain junction would lead the well.
@@ -29,7 +37,7 @@ XMW4 TIE OGB TOP WELL sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.5 as=0.5 pd
 * supply ramp and the first transfers. A native NMOS diode from TOP keeps
 * the well within its own threshold of TOP there. It is off, with
 * its gate on its source, whenever the well is above TOP.
-XMWN TOP TOP WELL VSS sky130_fd_pr__nfet_05v0_nvt W=16 L=0.9 nf=4 ad=4 as=6 pd=10 ps=21 ; minimum native L, width costs no charge from VOUT
+XMWN TOP TOP WELL VSS sky130_fd_pr__nfet_05v0_nvt W=4 L=0.9 nf=1 ad=1.2 as=1.2 pd=8.6 ps=8.6 ; minimum native L, its gate and drain on TOP are charged from VOUT
 
 * level shifter from VOUT
 * A load sees the full VOUT of gate drive while a pull-down sees only VDD,

@@ -31,7 +31,7 @@ proc device {name type w l nf x} {
 }
 
 # placement
-set x [device xmwn nfet_05v0_nvt 4 0.9 4 0]
+set x [device xmwn nfet_05v0_nvt 4 0.9 1 0]
 set well_left [expr {$x + 2.0}]
 set x [device xmw1 pfet_g5v0d10v5 2 0.5 1 $well_left]
 set x [device xmw2 pfet_g5v0d10v5 2 0.5 1 [expr {$x - 0.15}]]
@@ -156,7 +156,7 @@ proc jumper {from to} {
 }
 
 # TOP
-bus TOP lower {xmwn 1 xmwn 3 xmw1 1 xmo 1 xmw4 1}
+bus TOP lower {xmwn 1 xmw1 1 xmo 1 xmw4 1}
 bus TOP upper {xmwn gate xmw2 gate}
 
 # VOUT
@@ -164,7 +164,7 @@ bus VOUT lower {xmw2 1 xmo 0 xmo 2 xmp1 ring xmp1 1 xmp2 ring xmp2 1}
 bus VOUT upper {xmw1 gate}
 
 # WELL
-bus WELL lower {xmwn 0 xmwn 2 xmwn 4 xmw1 ring xmw1 0 xmw2 ring xmw2 0 xmo ring
+bus WELL lower {xmwn 0 xmw1 ring xmw1 0 xmw2 ring xmw2 0 xmo ring
     xmw3 ring xmw3 0 xmw4 ring}
 
 # TIE
@@ -195,6 +195,28 @@ link GATE [expr {([dict get $devices(xmp2) x2] + [dict get $devices(xmn1) x1]) /
 
 # links
 foreach net {TOP VOUT} { link $net }
+
+# well capacitor
+# The MIM sits under the lower buses, below the switched well. Its top plate
+# is the well and its bottom plate VOUT, so it adds no capacitance from the
+# well to the substrate. Each plate rises on metal4 to a via3 on its bus.
+set cap_side 14
+set cap_x [expr {$well_left - 2.0}]
+set cap_y [expr {$bus_y(GATE,lower) - 1.25 - ($cap_side + 0.4)}]
+box [um $cap_x] [um $cap_y] [um $cap_x] [um $cap_y]
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 xcw w $cap_side l $cap_side
+set cap_centre_x [expr {$cap_x + 7.93 - (14 - $cap_side) / 2.0}]
+set cap_centre_y [expr {$cap_y + $cap_side / 2.0 + 0.2}]
+proc riser {net x bottom} {
+    global bus_y bus_left bus_right
+    set y $bus_y($net,lower)
+    rect metal4 [expr {$x - 0.5}] $bottom [expr {$x + 0.5}] [expr {$y + 0.25}]
+    square via3 $x $y 0.16
+    rect metal3 [expr {min($bus_left($net,lower), $x - 0.5)}] [expr {$y - 0.25}] \
+        [expr {max($bus_right($net,lower), $x + 0.5)}] [expr {$y + 0.25}]
+}
+riser WELL [expr {$cap_centre_x - 1.0}] [expr {$cap_centre_y + $cap_side / 2.0 - 1.0}]
+riser VOUT [expr {$cap_centre_x + $cap_side / 2.0 + 0.67}] [expr {$cap_centre_y + $cap_side / 2.0 - 0.5}]
 
 # ports
 set index 0
