@@ -33,7 +33,7 @@ proc device {name type w l nf x} {
 # placement
 set x [device xmwn nfet_05v0_nvt 4 0.9 1 0]
 set well_left [expr {$x + 2.0}]
-set x [device xmw1 pfet_g5v0d10v5 2 0.5 1 $well_left]
+set x [device xmw1 pfet_g5v0d10v5 8 0.5 2 $well_left]
 set x [device xmw2 pfet_g5v0d10v5 2 0.5 1 [expr {$x - 0.15}]]
 set x [device xmo pfet_g5v0d10v5 6 0.5 2 [expr {$x - 0.15}]]
 set x [device xmw3 pfet_g5v0d10v5 0.42 1 1 [expr {$x - 0.15}]]
@@ -164,7 +164,7 @@ bus VOUT lower {xmw2 1 xmo 0 xmo 2 xmp1 ring xmp1 1 xmp2 ring xmp2 1}
 bus VOUT upper {xmw1 gate}
 
 # WELL
-bus WELL lower {xmwn 0 xmw1 ring xmw1 0 xmw2 ring xmw2 0 xmo ring
+bus WELL lower {xmwn 0 xmw1 ring xmw1 0 xmw1 2 xmw2 ring xmw2 0 xmo ring
     xmw3 ring xmw3 0 xmw4 ring}
 
 # TIE
