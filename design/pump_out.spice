@@ -8,12 +8,11 @@ XMO TOP GATE VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 W=12 L=0.5 nf=2 ad=3 as=6 pd
 
 * well switch
 * The pair holds the well at the higher of TOP and VOUT once they differ by
-* a threshold. Closer than that the well floats and keeps the highest TOP it
-* has seen, which covers the idle phase of start-up.
+* a threshold. Closer than that the well floats on its capacitor to VOUT.
 * XMW1 is wide because the well capacitor holds the well to VOUT, and in
 * the first transfers, with VOUT under 1 V, only XMW1 lifts the well as TOP
 * jumps above it.
-XMW1 WELL VOUT TOP WELL sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 nf=2 ad=8 as=4 pd=20 ps=9 ; TOP to well forward 0.33 V against 0.43 V at W = 2 at ff, 1.98 V, 85 C, high RC
+XMW1 WELL VOUT TOP WELL sky130_fd_pr__pfet_g5v0d10v5 W=16 L=0.5 nf=2 ad=8 as=4 pd=20 ps=9 ; TOP 0.35 V over the well at ff, 1.98 V, 85 C, high RC, 0.46 V at W = 2
 XMW2 WELL TOP VOUT WELL sky130_fd_pr__pfet_g5v0d10v5 W=2 L=0.5 nf=1 ad=1 as=1 pd=5 ps=5 ; charges only the well
 
 * well capacitor
