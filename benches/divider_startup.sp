@@ -3,7 +3,7 @@ lilheap sense path at power-up with the reference present before the supply
 * supply behind 2 ohm, ramped in 1 us, and the local rail
 Vsupply vdd_src 0 PWL(0 0 1u {vdd})
 Rsupply vdd_src vdd 2
-Xrail vdd vddl 0 local_rail
+Xrail vdd vddl 0 vref local_rail
 
 * reference at full value from t = 0, behind 1 kohm
 Vref vref_src 0 1.2

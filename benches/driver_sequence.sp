@@ -5,7 +5,7 @@ driver_sequence: pump phase order and margin to the comparator's evaluation, wit
 * supply behind 2 ohm, as the whole circuit sees it
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 2
-xrail vdd vddl 0 local_rail
+xrail vdd vddl 0 inn local_rail
 
 * 10 MHz clock pad at VDD levels behind 50 ohm, 1 ns edges
 vclock clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)

@@ -2,11 +2,11 @@ local_rail drop below VDD with a clocked comparator, a clock buffer and a logic 
 .option num_threads=1
 
 VDD vdd 0 {vdd}
-XRAIL vdd vddl 0 local_rail
+XRAIL vdd vddl 0 vref local_rail
 
 * a second rail with no load shows the drop that the bleed holds alone
 VDDU vddu 0 {vdd}
-XUNLOADED vddu vddl_unloaded 0 local_rail
+XUNLOADED vddu vddl_unloaded 0 vref local_rail
 
 * clock pad, VDD levels, 2 ns edges behind 1 kohm
 VCLKIN padsrc 0 PULSE(0 {vdd} 200n 2n 2n 48n 100n)
@@ -27,6 +27,7 @@ IREST vddl 0 2u
 .control
 set num_threads=1
 tran 0.1n 2.2u
+write local_rail_drop.raw
 meas tran vddl_idle find v(vddl) at=190n
 meas tran vddl_unloaded_high max v(vddl_unloaded) from=0 to=2.2u
 meas tran i_bleed avg i(vddu) from=1.2u to=2.2u

@@ -9,7 +9,7 @@ model_loop: pump, divider, mux and comparator regulating from near 5.0 V, no log
 * supply behind 2 ohm
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 2
-xrail vdd vddl 0 local_rail
+xrail vdd vddl 0 vref local_rail
 
 * 10 MHz clock pad behind 50 ohm, 1 ns edges
 vclock clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)

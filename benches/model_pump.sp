@@ -11,7 +11,8 @@ model_pump: pump, driver, local rail and clock input with VOUT held by a source
 * supply behind 2 ohm
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 2
-xrail vdd vddl 0 local_rail
+vrailref rail_ref 0 1.2
+xrail vdd vddl 0 rail_ref local_rail
 
 * 10 MHz clock pad behind 50 ohm, 1 ns edges
 vclock clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)

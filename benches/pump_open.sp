@@ -13,7 +13,8 @@ pump_open: pump, driver, local rail and clock input free-running into the reserv
 * supply behind 2 ohm, as the whole circuit sees it
 vsupply vdd_src 0 {vdd}
 rsupply vdd_src vdd 2
-xrail vdd vddl 0 local_rail
+vrailref rail_ref 0 1.2
+xrail vdd vddl 0 rail_ref local_rail
 
 * 10 MHz clock pad at VDD levels behind 50 ohm, 1 ns edges
 vclock clk_src 0 pulse(0 {vdd} 100n 1n 1n 49n 100n)

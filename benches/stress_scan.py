@@ -160,11 +160,18 @@ def voltage_table(names):
     return table
 
 
-def scan(deck, raw_path, start=0.0):
-    """Return {class: (worst volts, device, time)} for classes '5v' and '1v8'."""
+def scan(deck, raw_path, start=0.0, under=""):
+    """Return {class: (worst volts, device, time)} for classes '5v' and '1v8'.
+
+    With under set, only the devices of the instance of that name are read,
+    so a bench's own stand-ins for other blocks stay out of the figure.
+    """
     found = devices(deck)
+    if under:
+        top = under.lower().rstrip(".")
+        found = [entry for entry in found if entry[0] == top or entry[0].startswith(top + ".")]
     if not found:
-        raise NetlistError("no MOS found in %s" % deck)
+        raise NetlistError("no MOS found in %s%s" % (deck, " under %s" % under if under else ""))
     names, data = spice_raw.read(raw_path)
     table = voltage_table(names)
     time = data[0]
@@ -196,10 +203,19 @@ GROUPS = (("5v", "stress_5v_v"), ("1v8", "stress_1v8_v"))
 
 def main(argv):
     """stress_scan.py DECK RAW, or as a bench's post step, stress_scan.py
-    --run RAW [--after SECONDS] [GROUP ...] with RAW and run.sp in SIGNOFF_DIR."""
+    --run RAW [--after SECONDS] [--under INSTANCE] [GROUP ...] with RAW and
+    run.sp in SIGNOFF_DIR."""
     groups = [group for group, _ in GROUPS]
     start = 0.0
+    under = ""
     argv = list(argv)
+    if "--under" in argv:
+        where = argv.index("--under")
+        if where + 1 >= len(argv) or argv[where + 1].startswith("-"):
+            sys.stderr.write("--under needs an instance name\n")
+            return 2
+        under = argv[where + 1]
+        del argv[where:where + 2]
     if "--after" in argv:
         where = argv.index("--after")
         try:
@@ -226,7 +242,7 @@ def main(argv):
     else:
         sys.stderr.write("usage: stress_scan.py DECK RAW | --run RAW [GROUP ...]\n")
         return 2
-    worst = scan(deck, raw, start)
+    worst = scan(deck, raw, start, under)
     for group, label in GROUPS:
         if group not in groups:
             continue

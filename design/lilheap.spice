@@ -2,7 +2,7 @@
 .subckt lilheap VDD VSS CLKIN VREF EN RST_N VOUT READY
 
 * supply and inputs
-Xrail VDD VDDL VSS local_rail
+Xrail VDD VDDL VSS VREF local_rail
 Xclock VDDL VSS CLKIN CLK clock_in
 Xenable VDDL VSS EN EN_L logic_in
 Xreset VDDL VSS RST_N RST_L logic_in

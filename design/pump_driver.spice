@@ -7,12 +7,24 @@ XCI_P CLKB CLK VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0
 * The sharp CLK edge kicks the lightly loaded CLKB past VDDL before the
 * inverter switches, and at ss_hv_cold VDDL sits within a few mV of VDD.
 XCI_C VSS CLKB VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCI_CP VDDL CLKB VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the same against the falling CLK edge
 
 * decision latch, transparent while CLK is high
 XLT_N GO CLK LX VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XLT_P GO CLKB LX VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLI_N QB LX VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XLI_P QB LX VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLI_N QB LX VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; holds QB against the CLK wire beside it
+XLI_P QB LX VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94 ; twice XLI_N, as elsewhere
+
+* Both latch nodes carry a MOS load to each rail. The drawn CLK wire runs
+* beside QB (4.6 fF), and every CLK edge kicks LX through the gates of both
+* transmission gates, so either node was kicked about 0.15 V past a rail.
+* The load on the rail that a node sits at is the inverted one, and so the
+* one that counts. QB settles while CLK is high and T reads it only when CLK
+* falls, so the loads cost the transfer no time.
+XLX_CN VSS LX VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 15 fF
+XLX_CP VDDL LX VDDL VDDL sky130_fd_pr__pfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XLX_CN
+XQB_CN VSS QB VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; about five times the CLK coupling
+XQB_CP VDDL QB VDDL VDDL sky130_fd_pr__pfet_01v8 W=3 L=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; same as XQB_CN
 * The keeper is cut off by its own gate while the latch is transparent, so
 * it needs no weak device. A short keeper holds LF against the gate kick of
 * the hold gate as CLK falls.
@@ -28,7 +40,10 @@ XT_PA TM QB VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24
 XT_PB T CLK TM VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * TM floats at VDDL between transfers and CLK kicks it upwards through
 * XT_PB, so it carries a MOS load to keep it within the rail
-XT_C VSS TM VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XT_C VSS TM VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* T lies beside S1N (3.1 fF drawn), which rises at the end of each transfer
+* while T is held high through the two series PMOS
+XT_CT VSS T VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * sequencer
 * Every edge of a transfer is a tap of one chain of current-starved
@@ -129,6 +144,8 @@ XO_NA S1N T S1M VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 p
 XO_NB S1M TAP5B VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XO_PA S1N T VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XO_PB S1N TAP5B VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* T rises beside S1N at the start of a transfer and kicks it up before the gate pulls it down
+XO_C VSS S1N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XOI_N S1P S1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XOI_P S1P S1N VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
@@ -156,8 +173,8 @@ XB_NA OBN TAP1 BM VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12
 XB_NB BM LATE4B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XB_PA OBN TAP1 VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XB_PB OBN LATE4B VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XBI_N OBP OBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XBI_P OBP OBN VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XBI_N OBP OBN VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; holds OBP against the drain swing of the OGB stage
+XBI_P OBP OBN VDDL VDDL sky130_fd_pr__pfet_01v8 W=1.68 L=0.15 nf=1 ad=0.49 as=0.49 pd=3.94 ps=3.94
 
 * 5 V output stages on VDD
 * Inputs swing to VDDL only, so each PMOS is left VDD - VDDL from full off.

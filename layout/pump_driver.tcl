@@ -14,11 +14,11 @@ set schematic [file join $here .. design pump_driver.spice]
 set rows {
     {out_n mvpsd mvpsc VSS {} 0 {XS1_N @OG XOG_N @LATE XOB_N @SWP XW1_N XW2_N XW3_N XPH_N}}
     {out_p mvnsd mvnsc VDD VDD 0 {XS1_P @OG XOG_P @LATE XOB_P @SWP XW1_P XW2_P XW3_P XPH_P}}
-    {logic_n psd psc VSS {} 0 {XOI_N XT_NA XT_NB XT_C @LATE XI7_N XB_NA XB_NB XBI_N
-        XCI_N XCI_C XLT_N XLI_N XLK_N XLH_N @SWP XAI_N}}
+    {logic_n psd psc VSS {} 0 {XOI_N XT_NA XT_NB XT_C XT_CT @LATE XI7_N XB_NA XB_NB XBI_N
+        XCI_N XCI_C XLT_N XLX_CN XLI_N XQB_CN XLK_N XLH_N @SWP XAI_N}}
     {logic_p nsd nsc VDDL VDDL 0 {XOI_P XT_PA XT_PB @LATE XI7_P XB_PA XB_PB XBI_P
-        XCI_P XLT_P XLI_P XLK_P XLH_P @SWP XAI_P}}
-    {early_n psd psc VSS {} 1 {XO_NA XO_NB | XQ1A_NS XQ1A_NL XQ1A_C XQ1A_CN XQ1A_CP |
+        XCI_P XCI_CP XLT_P XLX_CP XLI_P XQB_CP XLK_P XLH_P @SWP XAI_P}}
+    {early_n psd psc VSS {} 1 {XO_NA XO_NB XO_C | XQ1A_NS XQ1A_NL XQ1A_C XQ1A_CN XQ1A_CP |
         XQ1B_NS XQ1B_NL XQ1B_C | XG_NA XG_NB | XQ2A_NS XQ2A_NL XQ2A_C |
         XQ2B_NS XQ2B_NL XQ2B_C | XA_NA XA_NB | XQ3A_NS XQ3A_NL XQ3A_C}}
     {early_p nsd nsc VDDL VDDL 0 {XO_PA XO_PB | XQ1A_PS XQ1A_PL | XQ1B_PS XQ1B_PL |

@@ -154,3 +154,35 @@ def test_window_past_the_run_fails(tmp_path):
     deck, raw = write_case(tmp_path, np.array([0.0, 1.0]), np.array([0.0, 0.0]))
     with pytest.raises(stress_scan.NetlistError):
         stress_scan.scan(deck, raw, start=2e-6)
+
+
+def test_under_reads_one_instance_in_both_orders(tmp_path):
+    # xtop.x1 holds n1 against n2 on its 5 V device, as does xtop.x2, but
+    # only xtop.x2.xm2 (1.8 V) is read under xtop.x2 for the 1v8 class
+    n1 = np.array([0.0, 2.3, 0.0])
+    n2 = np.array([0.0, 0.0, 0.0])
+    deck, raw = write_case(tmp_path, n1, n2)
+    whole = stress_scan.scan(deck, raw)
+    one = stress_scan.scan(deck, raw, under="xtop.x2")
+    assert whole["1v8"][0] == pytest.approx(2.3)
+    assert one["1v8"][:2] == (pytest.approx(2.3), "xtop.x2.xm2")
+    assert one["5v"][1] == "xtop.x2.xm1"
+
+    # the worse 5 V device first in the deck, then second: the prefix picks its own
+    deck, raw = write_case(tmp_path, np.array([0.0, 4.5, 0.0]), np.array([0.0, 1.0, 0.0]), TWO)
+    assert stress_scan.scan(deck, raw, under="xb")["5v"][:2] == (pytest.approx(1.0), "xb")
+    deck, raw = write_case(tmp_path, np.array([0.0, 1.0, 0.0]), np.array([0.0, 4.5, 0.0]), TWO)
+    assert stress_scan.scan(deck, raw, under="xb")["5v"][:2] == (pytest.approx(4.5), "xb")
+
+
+def test_under_a_missing_instance_fails(tmp_path, monkeypatch):
+    deck, raw = write_case(tmp_path, [0, 1], [0, 1])
+    with pytest.raises(stress_scan.NetlistError):
+        stress_scan.scan(deck, raw, under="xnone")
+    # a name that only starts like an instance is not that instance
+    with pytest.raises(stress_scan.NetlistError):
+        stress_scan.scan(deck, raw, under="xto")
+    (tmp_path / "run.sp").write_text(DECK)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert stress_scan.main(["stress_scan.py", "--run", "case.raw", "--under"]) == 2
+    assert stress_scan.main(["stress_scan.py", "--run", "case.raw", "--under", "--after", "0"]) == 2
