@@ -39,7 +39,7 @@ GDS      := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(LAYOUTS))
 
 layout: $(GDS)
 
-$(BUILD)/gds/%.gds: layout/%.tcl
+$(BUILD)/gds/%.gds: layout/%.tcl design/%.spice
 	@test -f "$(MAGICRC)" || { echo "kit Magic setup not found under PDK_ROOT"; exit 1; }
 	rm -rf $(BUILD)/gds/work.$*
 	mkdir -p $(BUILD)/gds/work.$*

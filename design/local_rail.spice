@@ -13,25 +13,29 @@ XC2 VDDL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC3 VDDL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * sense divider
-* 5 strips over 9 put SENSE at VREF when VDDL is 14/9 of VREF, 1.867 V.
-* The clamp then holds VDDL about 100 mV under a 1.98 V supply at every
-* process and temperature, and stays off below a supply of about 1.87 V.
+* 6 strips over 11 put SENSE at VREF when VDDL is 17/11 of VREF, 1.855 V.
+* The clamp then holds VDDL about 110 mV under a 1.98 V supply at every
+* process and temperature, and stays off below a supply of about 1.86 V.
 * The drop leaves room for the clock edges that kick the 1.8 V nodes of the
-* driver and comparator a few tens of mV past VDDL.
-XSU1 VDDL su1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104 ; about 0.64 Mohm, 0.2 uA in the string at 1.8 V
-XSU2 su1 su2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104
-XSU3 su2 su3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104
-XSU4 su3 su4 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104
-XSU5 su4 SENSE VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104
-XSL1 SENSE sl1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104
-XSL2 sl1 sl2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104
-XSL3 sl2 sl3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104
-XSL4 sl3 sl4 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104
-XSL5 sl4 sl5 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104
-XSL6 sl5 sl6 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104
-XSL7 sl6 sl7 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104
-XSL8 sl7 sl8 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104
-XSL9 sl8 VSS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=104
+* driver and comparator a few tens of mV past VDDL, and for VDDL rising past
+* its level for a few tens of ns as the domain stops drawing.
+XSU1 VDDL su1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86 ; about 0.53 Mohm, 0.2 uA in the string at 1.8 V
+XSU2 su1 su2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSU3 su2 su3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSU4 su3 su4 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSU5 su4 su5 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSU6 su5 SENSE VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL1 SENSE sl1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL2 sl1 sl2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL3 sl2 sl3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL4 sl3 sl4 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL5 sl4 sl5 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL6 sl5 sl6 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL7 sl6 sl7 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL8 sl7 sl8 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL9 sl8 sl9 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL10 sl9 sl10 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL11 sl10 VSS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
 
 * speed-up pair
 * MIM capacitors in about the inverse ratio, so SENSE follows a supply ramp
@@ -49,31 +53,34 @@ XCU6 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCU7 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCU8 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCU9 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCU10 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCU11 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
 XCL1 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 ; about 27 fF each
 XCL2 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
 XCL3 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
 XCL4 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
 XCL5 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XCL6 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
 
 * error amplifier
 * VREF sees gates only. The tail takes its gate from VREF too, so the clamp
 * is off, and VDDL simply follows VDD, until the reference is up.
-* The tail is six long devices in series, since the kit's models stop
-* short of a single 30 um gate at the slow corner.
-XTAIL1 tail VREF t1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 0.1 uA at tt for the six
+* The tail is five long devices in series, since the kit's models stop
+* short of a single 25 um gate at the slow corner.
+XTAIL1 tail VREF t1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 0.6 uA at tt for the five
 XTAIL2 t1 VREF t2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTAIL3 t2 VREF t3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTAIL4 t3 VREF t4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTAIL5 t4 VREF t5 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTAIL6 t5 VREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIN_S amp SENSE tail VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; weak inversion for gain
-XIN_R mirror VREF tail VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same as XIN_S
+XTAIL5 t4 VREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIN_S amp SENSE tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, for a low gm against the tail current
+XIN_R mirror VREF tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same as XIN_S
 XLD_R mirror mirror VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; long for output resistance
 XLD_S amp mirror VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; same as XLD_R
 
 * shunt
-XSH VSS amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; sinks the 10 uA of a 1.98 V supply with room to spare
-*XCOMP VDDL amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; dominant pole of the clamp loop
+XSH VSS amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sinks the 17 to 20 uA of a 1.98 V supply with the resistors low, at ss_cold too
+
+XCOMP VDDL amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire load
 Cwvddl VDDL VSS 5f
