@@ -72,15 +72,18 @@ XTAIL2 t1 VREF t2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd
 XTAIL3 t2 VREF t3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTAIL4 t3 VREF t4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XTAIL5 t4 VREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIN_S amp SENSE tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, for a low gm against the tail current
+XIN_S amp SENSE tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, so gm is low for the tail current and the output slews fast for its bandwidth
 XIN_R mirror VREF tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same as XIN_S
 XLD_R mirror mirror VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; long for output resistance
 XLD_S amp mirror VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; same as XLD_R
 
-* shunt
+* shunt and loop compensation
+* The amplifier output is the dominant pole. The VDDL pole (the feed
+* resistor and decoupling) sits near 5 MHz, and without XCOMP the loop
+* crossed over at 4.6 MHz with 29 degrees of margin at ff_hot_high_rc.
 XSH VSS amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sinks the 17 to 20 uA of a 1.98 V supply with the resistors low, at ss_cold too
 
-XCOMP VDDL amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCOMP VDDL amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 130 fF while the shunt conducts
 
 * estimated wire load
 Cwvddl VDDL VSS 5f
