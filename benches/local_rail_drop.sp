@@ -4,7 +4,7 @@ local_rail drop below VDD with a clocked comparator, a clock buffer and a logic 
 VDD vdd 0 {vdd}
 XRAIL vdd vddl 0 vref local_rail
 
-* a second rail with no load shows the drop that the bleed holds alone
+* a second rail with no load shows the drop that the clamp holds alone, and the rail's own current
 VDDU vddu 0 {vdd}
 XUNLOADED vddu vddl_unloaded 0 vref local_rail
 
@@ -30,16 +30,16 @@ tran 0.1n 2.2u
 write local_rail_drop.raw
 meas tran vddl_idle find v(vddl) at=190n
 meas tran vddl_unloaded_high max v(vddl_unloaded) from=0 to=2.2u
-meas tran i_bleed avg i(vddu) from=1.2u to=2.2u
+meas tran i_rail avg i(vddu) from=1.2u to=2.2u
 meas tran vddl_high max v(vddl) from=0 to=2.2u
 meas tran vddl_low min v(vddl) from=1.2u to=2.2u
 meas tran i_vdd avg i(vdd) from=1.2u to=2.2u
 let drop_idle_mv = (v(vdd)[0] - vddl_idle) * 1e3
-let drop_bleed_mv = (v(vdd)[0] - vddl_unloaded_high) * 1e3
-let bleed_ua = -i_bleed * 1e6
+let drop_unloaded_mv = (v(vdd)[0] - vddl_unloaded_high) * 1e3
+let rail_ua = -i_rail * 1e6
 let drop_min_mv = (v(vdd)[0] - vddl_high) * 1e3
 let drop_max_mv = (v(vdd)[0] - vddl_low) * 1e3
 let domain_ua = -i_vdd * 1e6
-print drop_idle_mv drop_bleed_mv bleed_ua drop_min_mv drop_max_mv domain_ua
+print drop_idle_mv drop_unloaded_mv rail_ua drop_min_mv drop_max_mv domain_ua
 .endc
 .end

@@ -5,7 +5,7 @@
 * series resistor
 * Low enough that the domain current at ss_cold drops VDDL by only tens of
 * mV, so the driver and comparator timing do not follow the pump activity.
-XR VDD VDDL VSS sky130_fd_pr__res_xhigh_po W=1.41 L=5 ; about 7.5 kohm, which pays for the clamp amplifier's own current
+XR VDD VDDL VSS sky130_fd_pr__res_xhigh_po W=1.41 L=4.6 ; about 6.9 kohm, which pays for the clamp amplifier and the latch loads
 
 * decoupling
 XC1 VDDL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; about 1.8 pF each
