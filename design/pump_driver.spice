@@ -4,8 +4,8 @@
 * clock inverter, minimum size like the rest of the VDDL logic unless noted
 XCI_N CLKB CLK VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCI_P CLKB CLK VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* The sharp CLK edge kicks the lightly loaded CLKB past VDDL before the
-* inverter switches, and at ss_hv_cold VDDL sits within a few mV of VDD.
+* The sharp CLK edge kicks the lightly loaded CLKB past a rail before the
+* inverter switches, so CLKB carries a MOS load to each rail.
 XCI_C VSS CLKB VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCI_CP VDDL CLKB VDDL VDDL sky130_fd_pr__pfet_01v8 W=1 L=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the same against the falling CLK edge
 
