@@ -1,22 +1,89 @@
-* Local 1.8 V device rail, fed from VDD through poly
+* Local 1.8 V device rail, fed from VDD through poly and clamped against VREF
 
-.subckt local_rail VDD VDDL VSS
+.subckt local_rail VDD VDDL VSS VREF
 
 * series resistor
 * Low enough that the domain current at ss_cold drops VDDL by only tens of
 * mV, so the driver and comparator timing do not follow the pump activity.
-XR VDD VDDL VSS sky130_fd_pr__res_xhigh_po W=1.41 L=5.3 ; about 8 kohm
+XR VDD VDDL VSS sky130_fd_pr__res_xhigh_po W=1.41 L=4.6 ; about 6.9 kohm, which pays for the clamp amplifier and the latch loads
 
 * decoupling
 XC1 VDDL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; about 1.8 pF each
 XC2 VDDL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC3 VDDL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
-* The bleed is three stacked NMOS diodes, so it draws little at tt and ss_cold and several uA at
-* ff_hot. That holds VDDL below VDD before the clock starts, when the domain draws only leakage.
-XB1 VDDL VDDL bleed1 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; width sets about 70 mV of idle drop at ff_hot
-XB2 bleed1 bleed1 bleed2 VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; same as XB1
-XB3 bleed2 bleed2 VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9 ; same as XB1
+* sense divider
+* 6 strips over 11 put SENSE at VREF when VDDL is 17/11 of VREF, 1.855 V.
+* The clamp then holds VDDL about 110 mV under a 1.98 V supply at every
+* process and temperature, and stays off below a supply of about 1.86 V.
+* The drop leaves room for the clock edges that kick the 1.8 V nodes of the
+* driver and comparator a few tens of mV past VDDL, and for VDDL rising past
+* its level for a few tens of ns as the domain stops drawing.
+XSU1 VDDL su1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86 ; about 0.53 Mohm, 0.2 uA in the string at 1.8 V
+XSU2 su1 su2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSU3 su2 su3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSU4 su3 su4 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSU5 su4 su5 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSU6 su5 SENSE VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL1 SENSE sl1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL2 sl1 sl2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL3 sl2 sl3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL4 sl3 sl4 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL5 sl4 sl5 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL6 sl5 sl6 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL7 sl6 sl7 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL8 sl7 sl8 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL9 sl8 sl9 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL10 sl9 sl10 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL11 sl10 VSS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+
+* speed-up pair
+* MIM capacitors in about the inverse ratio, so SENSE follows a supply ramp
+* at once. The string alone lags by about 0.1 us, and the clamp would
+* engage only after VDDL had passed its level at power-up. The lower units
+* are smaller to leave room for the amplifier's gate and the strips' own
+* substrate capacitance, and with that SENSE leads a fast edge by a few
+* percent rather than lagging it.
+XCU1 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4 ; about 35 fF each
+XCU2 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCU3 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCU4 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCU5 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCU6 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCU7 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCU8 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCU9 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCU10 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCU11 VDDL SENSE sky130_fd_pr__cap_mim_m3_1 W=4 L=4
+XCL1 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5 ; about 27 fF each
+XCL2 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XCL3 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XCL4 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XCL5 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+XCL6 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
+
+* error amplifier
+* VREF sees gates only. The tail takes its gate from VREF too, so the clamp
+* is off, and VDDL simply follows VDD, until the reference is up.
+* The tail is five long devices in series, since the kit's models stop
+* short of a single 25 um gate at the slow corner.
+XTAIL1 tail VREF t1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 0.6 uA at tt for the five
+XTAIL2 t1 VREF t2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAIL3 t2 VREF t3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAIL4 t3 VREF t4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAIL5 t4 VREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIN_S amp SENSE tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, so gm is low for the tail current and the output slews fast for its bandwidth
+XIN_R mirror VREF tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same as XIN_S
+XLD_R mirror mirror VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; long for output resistance
+XLD_S amp mirror VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; same as XLD_R
+
+* shunt and loop compensation
+* The amplifier output is the dominant pole. The VDDL pole (the feed
+* resistor and decoupling) sits near 5 MHz, and without XCOMP the loop
+* crossed over at 4.6 MHz with 29 degrees of margin at ff_hot_high_rc.
+XSH VSS amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sinks the 17 to 20 uA of a 1.98 V supply with the resistors low, at ss_cold too
+
+XCOMP VDDL amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 130 fF while the shunt conducts
 
 * estimated wire load
 Cwvddl VDDL VSS 5f
