@@ -59,13 +59,28 @@ def write_deck(folder, title):
     return deck
 
 
-class Fixture:
-    """Sets trim code, CAL and input on the running deck and reads CMP decisions."""
+def sample_times_ns(count, settle=0):
+    """Times at which CMP is read for count decisions that follow settle unread ones, and the stop time."""
+    if count < 1 or settle < 0:
+        raise ValueError(f"bad decision count {count!r} or settling count {settle!r}")
+    times = [FIRST_EDGE_NS + index * PERIOD_NS + SAMPLE_AFTER_EDGE_NS for index in range(settle, settle + count)]
+    return times, times[-1] + 5
 
-    def __init__(self, folder, title):
+
+class Fixture:
+    """Sets trim code, CAL and input on the running deck and reads CMP decisions.
+
+    With settle > 0 that many decisions are taken and not read at the start of every transient. The
+    first decision after the operating point is taken before the inputs have carried any kickback, and
+    its trip point can sit a few tenths of a millivolt from that of the decisions that follow, which
+    are the ones the loop and the search see.
+    """
+
+    def __init__(self, folder, title, settle=0):
         self.folder = Path(folder)
         self.vddl = float(environment_value("SIGNOFF_VDD")) - RAIL_DROP
         self.session = Ngspice(write_deck(self.folder, title), self.folder)
+        self.settle = settle
         self.runs = 0
 
     def set_code(self, sign, magnitude):
@@ -79,13 +94,12 @@ class Fixture:
         self.session.command(f"alter vtap dc = {VREF + difference:.9f}")
 
     def decisions(self, count):
-        """CMP after each of count rising clock edges, from a fresh transient."""
-        stop = FIRST_EDGE_NS + (count - 1) * PERIOD_NS + SAMPLE_AFTER_EDGE_NS + 5
+        """CMP after each of count rising clock edges, from a fresh transient, after the settling edges."""
+        times, stop = sample_times_ns(count, self.settle)
         self.session.tran(TRAN_STEP, f"{stop}n")
         self.runs += 1
         samples = []
-        for index in range(count):
-            at = FIRST_EDGE_NS + index * PERIOD_NS + SAMPLE_AFTER_EDGE_NS
+        for index, at in enumerate(times):
             samples.append(level(self.session.measure(f"cmp{index}", f"find v(cmp) at={at}n"), self.vddl))
         self.session.command("destroy all")
         return samples
@@ -96,7 +110,7 @@ class Fixture:
         return self.decisions(3)
 
     def decide_input(self, difference):
-        """CMP at the first edge with INP - INN = difference, CAL low."""
+        """CMP at the first read edge with INP - INN = difference, CAL low."""
         self.set_input(difference)
         return self.decisions(1)[0]
 

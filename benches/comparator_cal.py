@@ -10,13 +10,15 @@ from comparator_bench import VREF, Fixture, fail
 from offset_search import MeasurementError, environment_value, find_trip, sar_search, signed_code
 
 RESOLUTION = 0.05e-3
+SETTLE = 1
 SPAN = 5e-3
 LIMIT = 0.15
 
 
 def main():
     try:
-        fixture = Fixture(environment_value("SIGNOFF_DIR"), "comparator calibration search and offset")
+        fixture = Fixture(environment_value("SIGNOFF_DIR"), "comparator calibration search and offset",
+                          settle=SETTLE)
         try:
             # search with CAL high, the tap held at 0 V as it is before the pump starts
             fixture.set_input(-VREF)
@@ -36,6 +38,8 @@ def main():
 
     print(f"offset_mv = {abs(trimmed) * 1e3:.4f}")
     print(f"offset_untrimmed_mv = {abs(untrimmed) * 1e3:.4f}")
+    print(f"trip_trimmed_mv = {trimmed * 1e3:.4f}")
+    print(f"trip_untrimmed_mv = {untrimmed * 1e3:.4f}")
     print(f"trim_code = {signed_code(sign, magnitude)}")
     print(f"transients = {fixture.runs}")
 

@@ -10,6 +10,7 @@ from comparator_bench import Fixture, fail
 from offset_search import MeasurementError, environment_value, find_trip, range_and_step, scan_order, signed_code
 
 RESOLUTION = 0.05e-3
+SETTLE = 1
 SPAN = 0.6e-3
 LIMIT = 0.2
 
@@ -18,7 +19,7 @@ def main():
     folder = Path(environment_value("SIGNOFF_DIR"))
     trips = {}
     try:
-        fixture = Fixture(folder, "comparator trim scan")
+        fixture = Fixture(folder, "comparator trim scan", settle=SETTLE)
         try:
             fixture.set_cal(False)
             guess, slope = -0.05, 0.0

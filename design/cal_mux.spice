@@ -29,25 +29,44 @@ XND INN VSS VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.
 XCINP INP plate sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; about 0.5 pF
 XCINN INN plate_n sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; same as XCINP
 
-* INP hold plate, on VSS while CAL is high and on TAP while it is low
+* INP hold plate, on VREF while CAL is high and on TAP while it is low
 * Tied to TAP through calibration, the INP capacitor was one more unit on the divider's lower side,
-* and VOUT moving then reached the tap 4% short. When CAL falls both plates now land on TAP
-* together, so the charge it holds cancels and none reaches the tap.
-* The plate switches sit in the kickback path, so their on-resistance is matched in both
-* positions. The PMOS well is on VREF, which takes out its body effect at the 1.2 V tap.
-XPF plate CAL TAP VREF sky130_fd_pr__pfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; about 0.5 kohm at 1.2 V, shared drain on the plate
+* and VOUT moving then reached the tap 4% short. The plate now moves with INP, so the capacitor
+* holds no charge while CAL is high and none reaches the tap when CAL falls.
+* The plate switches sit in the kickback path. The search must see the kickback that operation
+* sees, so the VREF side repeats the TAP side's devices at the same 1.2 V, and only the source node
+* differs. The PMOS wells are on VREF, which takes out their body effect.
+XPF plate CAL TAP VREF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 4 kohm at 1.2 V, small to keep the charge on the plate small
 XNF plate calb TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries a low tap at a cold start
-XNG plate CAL VSS VSS sky130_fd_pr__nfet_01v8 W=0.85 L=0.15 ad=0.25 as=0.25 pd=2.28 ps=2.28 ; kickback through it matches XPF's at tt
+XNFR plate CAL VREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of XNF
+
+* With VREF present and VDDL low, a single PMOS here and XPF would charge the tap from VREF through
+* 1 kohm. The VREF side is two PMOS in series, the upper one gated by HOLD, which sits at VREF until
+* the clamp releases. Each is twice XPF, so the pair has XPF's on-resistance at every corner.
+XPFH plate_mid hold VREF VREF sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; off while HOLD is at VREF
+XPFR plate calb plate_mid VREF sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; in series with XPFH, together XPF's resistance
 
 * INN hold plate
-* An always-on copy of XNG puts the same resistance behind the INN capacitor. Without it the
-* kickback through the INP plate switch alone gave the untrimmed comparator a systematic offset
-* of several millivolts in both positions, which took trim range from the mismatch.
-XNGN plate_n VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.85 L=0.15 ad=0.25 as=0.25 pd=2.28 ps=2.28 ; copy of XNG
+* An always-on NMOS sits behind the INN capacitor. Without a resistance there, the kickback through
+* the INP plate switch alone gave the untrimmed comparator a systematic offset of several millivolts.
+XNGN plate_n VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.85 L=0.15 ad=0.25 as=0.25 pd=2.28 ps=2.28 ; about 1 kohm
+
+* reference hold
+* The search sends the INP kickback into VREF, which arrives through 1 kohm. Eight units here give
+* VREF the stiffness that the mux's own eight give TAP, so the plate sees the same source in
+* both positions.
+XCR1 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCR2 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCR3 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCR4 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCR5 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCR6 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCR7 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCR8 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * tap load
-* Eight units of the divider's lower side sit here, so that the INP capacitor sees a stiff TAP
-* whatever drives it, in both positions of the mux.
+* Eight units of the divider's lower side sit here, so that the INP plate sees a stiff TAP
+* whatever drives it.
 XCT1 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XCT2 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XCT3 TAP VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
@@ -76,5 +95,6 @@ Cwinn INN VSS 2f
 Cwhold hold VSS 1f
 Cwplate plate VSS 2f
 Cwplaten plate_n VSS 2f
+Cwplatem plate_mid VSS 1f
 
 .ends cal_mux
