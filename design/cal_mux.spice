@@ -34,17 +34,16 @@ XCINN INN plate_n sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; same as XCINP
 * and VOUT moving then reached the tap 4% short. The plate now moves with INP, so the capacitor
 * holds no charge while CAL is high and none reaches the tap when CAL falls.
 * The plate switches sit in the kickback path. The search must see the kickback that operation
-* sees, so the VREF side repeats the TAP side's devices at the same 1.2 V, and only the source node
-* differs. The PMOS wells are on VREF, which takes out their body effect.
-XPF plate CAL TAP VREF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 4 kohm at 1.2 V, small to keep the charge on the plate small
+* sees, so the VREF side is a copy of the TAP side at the same 1.2 V, with its gate driven by an
+* inverter of the same size, and only the source node differs. The PMOS wells are on VREF, which
+* takes out their body effect. CALD lags CALB, so the VREF side opens before the TAP side closes
+* when CAL falls.
+XPI2 cald calb VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, as XPI
+XNI2 cald calb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, as XNI
+XPF plate cald TAP VREF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 4 kohm at 1.2 V, small to keep the charge on the plate small
+XPFR plate calb VREF VREF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XPF
 XNF plate calb TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries a low tap at a cold start
-XNFR plate CAL VREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of XNF
-
-* With VREF present and VDDL low, a single PMOS here and XPF would charge the tap from VREF through
-* 1 kohm. The VREF side is two PMOS in series, the upper one gated by HOLD, which sits at VREF until
-* the clamp releases. Each is twice XPF, so the pair has XPF's on-resistance at every corner.
-XPFH plate_mid hold VREF VREF sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; off while HOLD is at VREF
-XPFR plate calb plate_mid VREF sky130_fd_pr__pfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; in series with XPFH, together XPF's resistance
+XNFR plate cald VREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of XNF
 
 * INN hold plate
 * An always-on NMOS sits behind the INN capacitor. Without a resistance there, the kickback through
@@ -95,6 +94,6 @@ Cwinn INN VSS 2f
 Cwhold hold VSS 1f
 Cwplate plate VSS 2f
 Cwplaten plate_n VSS 2f
-Cwplatem plate_mid VSS 1f
+Cwcald cald VSS 1f
 
 .ends cal_mux
