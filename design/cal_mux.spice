@@ -46,9 +46,11 @@ XNF plate calb TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.5
 XNFR plate cald VREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of XNF
 
 * INN hold plate
-* An always-on NMOS sits behind the INN capacitor. Without a resistance there, the kickback through
-* the INP plate switch alone gave the untrimmed comparator a systematic offset of several millivolts.
-XNGN plate_n VDDL VSS VSS sky130_fd_pr__nfet_01v8 W=0.85 L=0.15 ad=0.25 as=0.25 pd=2.28 ps=2.28 ; about 1 kohm
+* A copy of XPF, always on, puts the INP plate's resistance and source behind the INN capacitor
+* at every corner. With a 1 kohm NMOS to VSS here, the kickback left the untrimmed comparator
+* 10 to 19 mV high at ss_cold, and the search then missed by more than a step wherever the two
+* positions of the mux differed by a few percent of that.
+XPGN plate_n VSS VREF VREF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XPF
 
 * reference hold
 * The search sends the INP kickback into VREF, which arrives through 1 kohm. Eight units here give
