@@ -79,7 +79,12 @@ save v(vdd) v(vddl) v(vout) v(clk) v(ph) v(s1g) v(og) v(ogb) v(sw1) v(sw2) v(sw3
 * each run makes a new plot.
 tran 0.5n 14.02u 0 0.5n
 let first = (time gt 2u) * (time lt 2.15u)
+* the output well can peak above the stack top, so the higher one counts
 let top_peak_v = vecmax(v(xcore.top3)*first)
+let well_peak = vecmax(v(xcore.xout.well)*first)
+if well_peak gt top_peak_v
+  let top_peak_v = well_peak
+end
 let bottom1 = vecmin(v(xcore.xu1.b))
 let bottom2 = vecmin(v(xcore.xu2.b))
 let bottom3 = vecmin(v(xcore.xu3.b))
