@@ -22,7 +22,7 @@ ILOAD vddl 0 PWL(0 0 4u 0 4.001u 4u 6u 4u 6.001u 0)
 
 .control
 set num_threads=1
-save vdd vddl vref xrail.amp xrail.mirror xrail.sense xrail.tail xrail.t1 xrail.t2 xrail.t3 xrail.t4 vsupply#branch
+save vdd vddl vref xrail.amp xrail.mirror xrail.sense xrail.tail xrail.t1 vsupply#branch
 tran 1n 14u
 write local_rail_step.raw
 

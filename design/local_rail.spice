@@ -65,13 +65,14 @@ XCL6 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
 * error amplifier
 * VREF sees gates only. The tail takes its gate from VREF too, so the clamp
 * is off, and VDDL simply follows VDD, until the reference is up.
-* The tail is five long devices in series, since the kit's models stop
-* short of a single 25 um gate at the slow corner.
-XTAIL1 tail VREF t1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 0.6 uA at tt for the five
-XTAIL2 t1 VREF t2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTAIL3 t2 VREF t3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTAIL4 t3 VREF t4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTAIL5 t4 VREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The tail is two long devices in series, since the kit's models stop
+* short of a single 20 um gate. A fast VREF edge at the start of the
+* whole-circuit run threw the bare middle node of a longer stack to several
+* volts in the solver through the gate charge, so the middle node carries a
+* MIM unit.
+XTAIL1 tail VREF t1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 0.7 uA at tt for the two
+XTAIL2 t1 VREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAILC t1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 ; about 35 fF
 XIN_S amp SENSE tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, so gm is low for the tail current and the output slews fast for its bandwidth
 XIN_R mirror VREF tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same as XIN_S
 XLD_R mirror mirror VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; long for output resistance
@@ -81,9 +82,11 @@ XLD_S amp mirror VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.24 as=0.
 * The amplifier output is the dominant pole. The VDDL pole (the feed
 * resistor and decoupling) sits near 5 MHz, and without XCOMP the loop
 * crossed over at 4.6 MHz with 29 degrees of margin at ff_hot_high_rc.
+* XCOMP goes to VSS, not VDDL, so a fast rise of VDDL (the supply ramp, or
+* the domain going quiet after a transfer) opens the shunt at once, before
+* the amplifier has slewed.
 XSH VSS amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sinks the 17 to 20 uA of a 1.98 V supply with the resistors low, at ss_cold too
-
-XCOMP VDDL amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 130 fF while the shunt conducts
+XCOMP amp VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 ; about 130 fF
 
 * estimated wire load
 Cwvddl VDDL VSS 5f
