@@ -46,6 +46,11 @@ xres vout 0 reservoir
 iload vout 0 1.25u
 cwvout vout 0 50f
 
+* The operating point leaves the bench's logic drawing tens of uA from
+* VDDL, and with it the rail's clamp amplifier off. The amplifier starts
+* where it sits in operation instead, so that VDDL does not rise past its
+* level over the first clock edges while the amplifier slews.
+.ic v(xrail.amp)=0.7
 .ic v(vout)=5.0
 .ic v(xcore.xu1.a)={2*vdd-0.25} v(xcore.xu2.a)={2*vdd-0.25} v(xcore.xu3.a)={2*vdd-0.25}
 .ic v(xcore.top1)={2*vdd-0.35} v(xcore.top2)={2*vdd-0.35} v(xcore.top3)={2*vdd-0.35}

@@ -86,7 +86,7 @@ XLD_S amp mirror VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.24 as=0.
 * the domain going quiet after a transfer) opens the shunt at once, before
 * the amplifier has slewed.
 XSH VSS amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sinks the 17 to 20 uA of a 1.98 V supply with the resistors low, at ss_cold too
-XCOMP amp VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 ; about 130 fF
+XCOMP amp VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 ; about 130 fF, which also holds the shunt open through a supply ramp
 
 * estimated wire load
 Cwvddl VDDL VSS 5f
