@@ -5,7 +5,7 @@
 * series resistor
 * Low enough that the domain current at ss_cold drops VDDL by only tens of
 * mV, so the driver and comparator timing do not follow the pump activity.
-XR VDD VDDL VSS sky130_fd_pr__res_xhigh_po W=1.41 L=4.6 ; about 6.9 kohm, which pays for the clamp amplifier and the latch loads
+XR VDD VDDL VSS sky130_fd_pr__res_xhigh_po W=1.41 L=4.6 ; about 6.9 kohm, down from 8 to pay for the clamp amplifier and the driver's latch loads
 
 * decoupling
 XC1 VDDL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; about 1.8 pF each
@@ -14,7 +14,7 @@ XC3 VDDL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * sense divider
 * 6 strips over 11 put SENSE at VREF when VDDL is 17/11 of VREF, 1.855 V.
-* The clamp then holds VDDL about 110 mV under a 1.98 V supply at every
+* The clamp then holds VDDL about 120 mV under a 1.98 V supply at every
 * process and temperature, and stays off below a supply of about 1.86 V.
 * The drop leaves room for the clock edges that kick the 1.8 V nodes of the
 * driver and comparator a few tens of mV past VDDL, and for VDDL rising past
@@ -65,8 +65,8 @@ XCL6 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
 * error amplifier
 * VREF sees gates only. The tail takes its gate from VREF too, so the clamp
 * is off, and VDDL simply follows VDD, until the reference is up.
-* The tail is two long devices in series, since the kit's models stop
-* short of a single 20 um gate. A fast VREF edge at the start of the
+* The tail is two long devices in series, since the kit's models found no
+* bin for a single gate of 25 um. A fast VREF edge at the start of the
 * whole-circuit run threw the bare middle node of a longer stack to several
 * volts in the solver through the gate charge, so the middle node carries a
 * MIM unit.
