@@ -36,8 +36,8 @@ XCINN INN plate_n sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; same as XCINP
 * The plate switches sit in the kickback path. The search must see the kickback that operation
 * sees, so the VREF side is a copy of the TAP side at the same 1.2 V, with its gate driven by an
 * inverter of the same size, and only the source node differs. The PMOS wells are on VREF, which
-* takes out their body effect. CALD lags CALB, so the VREF side opens before the TAP side closes
-* when CAL falls.
+* takes out their body effect. CALD lags CALB, so when CAL falls the VREF side turns off before
+* the TAP side turns on and no current passes from VREF to the tap.
 XPI2 cald calb VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, as XPI
 XNI2 cald calb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, as XNI
 XPF plate cald TAP VREF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 4 kohm at 1.2 V, small to keep the charge on the plate small
@@ -48,14 +48,13 @@ XNFR plate cald VREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2
 * INN hold plate
 * A copy of XPF, always on, puts the INP plate's resistance and source behind the INN capacitor
 * at every corner. With a 1 kohm NMOS to VSS here, the kickback left the untrimmed comparator
-* 10 to 19 mV high at ss_cold, and the search then missed by more than a step wherever the two
-* positions of the mux differed by a few percent of that.
+* up to 19 mV high at ss_cold.
 XPGN plate_n VSS VREF VREF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XPF
 
 * reference hold
-* The search sends the INP kickback into VREF, which arrives through 1 kohm. Eight units here give
-* VREF the stiffness that the mux's own eight give TAP, so the plate sees the same source in
-* both positions.
+* The INN plate always sends its kickback into VREF, and the INP plate does while CAL is high.
+* VREF arrives through 1 kohm, and eight units here give it the stiffness that the mux's own eight
+* give TAP.
 XCR1 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XCR2 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XCR3 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
@@ -88,7 +87,7 @@ XNHD hmid hmid VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=
 XPK holdb hold VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNK holdb hold VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNL hold holdb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; keeper, holds HOLD at 0 V
-XNC TAP hold VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; beats the two PMOS gates from VREF, long for low leakage
+XNC TAP hold VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; beats the two PMOS paths from VREF, long for low leakage
 
 * estimated wire load
 Cwinp INP VSS 2f
