@@ -5,7 +5,7 @@
 * series resistor
 * Low enough that the domain current at ss_cold drops VDDL by only tens of
 * mV, so the driver and comparator timing do not follow the pump activity.
-XR VDD VDDL VSS sky130_fd_pr__res_xhigh_po W=1.41 L=4.6 ; about 6.9 kohm, which pays for the clamp amplifier and the latch loads
+XR VDD VDDL VSS sky130_fd_pr__res_xhigh_po W=1.41 L=4.6 ; about 6.9 kohm, down from 8 to pay for the clamp amplifier and the driver's latch loads
 
 * decoupling
 XC1 VDDL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; about 1.8 pF each
@@ -14,7 +14,7 @@ XC3 VDDL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * sense divider
 * 6 strips over 11 put SENSE at VREF when VDDL is 17/11 of VREF, 1.855 V.
-* The clamp then holds VDDL about 110 mV under a 1.98 V supply at every
+* The clamp then holds VDDL about 120 mV under a 1.98 V supply at every
 * process and temperature, and stays off below a supply of about 1.86 V.
 * The drop leaves room for the clock edges that kick the 1.8 V nodes of the
 * driver and comparator a few tens of mV past VDDL, and for VDDL rising past
@@ -65,13 +65,14 @@ XCL6 SENSE VSS sky130_fd_pr__cap_mim_m3_1 W=3.5 L=3.5
 * error amplifier
 * VREF sees gates only. The tail takes its gate from VREF too, so the clamp
 * is off, and VDDL simply follows VDD, until the reference is up.
-* The tail is five long devices in series, since the kit's models stop
-* short of a single 25 um gate at the slow corner.
-XTAIL1 tail VREF t1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 0.6 uA at tt for the five
-XTAIL2 t1 VREF t2 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTAIL3 t2 VREF t3 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTAIL4 t3 VREF t4 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XTAIL5 t4 VREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=5 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The tail is two long devices in series, since the kit's models found no
+* bin for a single gate of 25 um. A fast VREF edge at the start of the
+* whole-circuit run threw the bare middle node of a longer stack to several
+* volts in the solver through the gate charge, so the middle node carries a
+* MIM unit.
+XTAIL1 tail VREF t1 VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; about 0.7 uA at tt for the two
+XTAIL2 t1 VREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=10 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTAILC t1 VSS sky130_fd_pr__cap_mim_m3_1 W=4 L=4 ; about 35 fF
 XIN_S amp SENSE tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; long, so gm is low for the tail current and the output slews fast for its bandwidth
 XIN_R mirror VREF tail VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same as XIN_S
 XLD_R mirror mirror VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26 ; long for output resistance
@@ -81,9 +82,11 @@ XLD_S amp mirror VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.24 as=0.
 * The amplifier output is the dominant pole. The VDDL pole (the feed
 * resistor and decoupling) sits near 5 MHz, and without XCOMP the loop
 * crossed over at 4.6 MHz with 29 degrees of margin at ff_hot_high_rc.
+* XCOMP goes to VSS, not VDDL, so a fast rise of VDDL (the supply ramp, or
+* the domain going quiet after a transfer) opens the shunt at once, before
+* the amplifier has slewed.
 XSH VSS amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=3 L=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; sinks the 17 to 20 uA of a 1.98 V supply with the resistors low, at ss_cold too
-
-XCOMP VDDL amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=4 L=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; about 130 fF while the shunt conducts
+XCOMP amp VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 ; about 130 fF, which also holds the shunt open through a supply ramp
 
 * estimated wire load
 Cwvddl VDDL VSS 5f
