@@ -12,8 +12,8 @@ XPT INP CAL TAP VDDL sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 
 XNT INP calb TAP VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, helps only at ff_hot
 
 * INP from VREF, CAL high
-XPR INP calb VREF VDDL sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same gate as the TAP path
-XNR INP CAL VREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same gate as the TAP path
+XPR INP calb CALREF VDDL sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; same gate as the TAP path
+XNR INP CAL CALREF VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; same gate as the TAP path
 
 * INN from VREF, always on
 XPA INN VSS VREF VDDL sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the INP series gate
@@ -41,9 +41,9 @@ XCINN INN plate_n sky130_fd_pr__cap_mim_m3_1 W=16 L=16 ; same as XCINP
 XPI2 cald calb VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, as XPI
 XNI2 cald calb VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum, as XNI
 XPF plate cald TAP VREF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 4 kohm at 1.2 V, small to keep the charge on the plate small
-XPFR plate calb VREF VREF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XPF
+XPFR plate calb CALREF CALREF sky130_fd_pr__pfet_01v8 W=2 L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of XPF
 XNF plate calb TAP VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; carries a low tap at a cold start
-XNFR plate cald VREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of XNF
+XNFR plate cald CALREF VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; copy of XNF
 
 * INN hold plate
 * A copy of XPF, always on, puts the INP plate's resistance and source behind the INN capacitor
@@ -63,6 +63,21 @@ XCR5 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XCR6 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XCR7 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 XCR8 VREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+
+* calibration source
+* While CAL is high the INP side draws from its own node, fed from VREF through about 1 kohm and
+* held by eight units, as TAP is held by the eight below. On a node shared with INN, the two
+* inputs' kickback met in one capacitor, and the search trimmed a comparator that operation,
+* with INP and INN on separate nodes, does not see.
+XRCR VREF CALREF VSS sky130_fd_pr__res_xhigh_po W=1.41 L=0.7 ; about 1 kohm, the reference's own source
+XCC1 CALREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCC2 CALREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCC3 CALREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCC4 CALREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCC5 CALREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCC6 CALREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCC7 CALREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
+XCC8 CALREF VSS sky130_fd_pr__cap_mim_m3_1 W=16 L=16
 
 * tap load
 * Eight units of the divider's lower side sit here, so that the INP plate sees a stiff TAP
