@@ -14,16 +14,19 @@ RREF vref_src vref 1k
 
 XRAIL vdd vddl 0 vref local_rail
 
-* Domain load step: the domain starts drawing as the clock and the pump
-* start, and stops again when it is gated. 4 uA takes the clamp through
-* its whole range at a 1.98 V supply. The edges are 1 ns, sharper than any
-* average the domain draws.
-ILOAD vddl 0 PWL(0 0 4u 0 4.001u 4u 6u 4u 6.001u 0)
+* Domain load steps: the domain starts drawing as the clock and the pump
+* start, and stops again when it is gated. 4 uA at 4 us is a small step
+* inside the clamp's range. 24 uA at 12 us is the domain's heaviest draw
+* in the whole circuit at a 1.98 V supply (the ramp at ff_hot, with the
+* pump transferring every cycle and the logic clocked), and its release at
+* 14 us is READY, when the logic's clock is gated and the pump starts to
+* skip. The edges are 1 ns, sharper than any average the domain draws.
+ILOAD vddl 0 PWL(0 0 4u 0 4.001u 4u 6u 4u 6.001u 0 12u 0 12.001u 24u 14u 24u 14.001u 0)
 
 .control
 set num_threads=1
 save vdd vddl vref xrail.amp xrail.mirror xrail.sense xrail.tail xrail.t1 vsupply#branch
-tran 1n 14u
+tran 1n 17u
 write local_rail_step.raw
 
 * idle drop after power-up, and the clamp current in it
@@ -63,6 +66,15 @@ meas tran vddl_step_settled avg v(vddl) from=10.5u to=11u
 let step_overshoot_mv = (vddl_step_peak - vddl_step_settled) * 1e3
 let step_through_mv = (vddl_step_settled - vddl_settled) * 1e3
 
-print drop_idle_mv idle_ua startup_us startup_peak_v release_overshoot_mv release_ring_mv load_undershoot_mv load_rebound_mv step_overshoot_mv step_through_mv
+* heavy load and its release: the level under load, the peak after the
+* release against the supply, and against the settled level
+meas tran vddl_heavy avg v(vddl) from=13.5u to=14u
+meas tran vddl_heavy_peak max v(vddl) from=14u to=16u
+meas tran vddl_heavy_settled avg v(vddl) from=16.5u to=17u
+let heavy_drop_mv = (vdd_idle - vddl_heavy) * 1e3
+let heavy_release_overshoot_mv = (vddl_heavy_peak - vddl_heavy_settled) * 1e3
+let heavy_release_drop_mv = (vdd_idle - vddl_heavy_peak) * 1e3
+
+print drop_idle_mv idle_ua startup_us startup_peak_v release_overshoot_mv release_ring_mv load_undershoot_mv load_rebound_mv step_overshoot_mv step_through_mv heavy_drop_mv heavy_release_overshoot_mv heavy_release_drop_mv
 .endc
 .end
