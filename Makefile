@@ -123,7 +123,8 @@ test: all
 CROSSING_CORNERS := ss_hv_cold ff_lv_hot ss_cold_low_rc ff_hot_high_rc
 CROSSING_BENCHES := top pump_open pump_startup driver_sequence pump_out_edge \
                     divider_track divider_startup divider_ratio local_rail_drop \
-                    clock_in_edge logic_in_edge comparator_decide
+                    local_rail_step clock_in_edge logic_in_edge comparator_decide \
+                    comparator_trim_step
 CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSING_CORNERS),$(BUILD)/crossings/$(bench).$(corner).out))
 CROSSING_JOBS    ?= 8
 
