@@ -158,6 +158,47 @@ Kick cancellers too small to draw
    that the kit's generator draws (2 um). They are now 5 V NMOS gate
    capacitors.
 
+Output well kicked above VOUT
+   In regulation the output switch's well rose with TOP through the well
+   pair on every transfer and stood 0.50 to 0.51 V above VOUT, which put
+   the stress_5v peak of 5.4999 V at ss_cold on the switch with VOUT at
+   4.99 V: any VOUT higher in its band would have failed. A MIM of
+   14 um x 14 um (about 0.4 pF) from the well to VOUT now holds the well
+   to VOUT through the transfer, and the native clamp from TOP to the well
+   is 4 um wide in place of 16 um. The well's peak above VOUT in pump_open
+   (signoff sim runs, pump core and driver extracted) went from 0.588,
+   0.562 and 0.578 V to 0.068, 0.062 and 0.072 V at tt, ss_cold and
+   ff_hot; the output_well_kick row reads it on the whole circuit after
+   READY.
+
+Well behind TOP in the first start-up transfers
+   With the capacitor to VOUT the well lagged TOP in the first transfers
+   of start-up, while VOUT is still low, and the switch's drain junction
+   to the well came forward. XMW1, the PMOS that ties the well to TOP
+   during a transfer, is 16 um (two fingers) in place of 2 um, so it
+   carries the capacitor's charge within the transfer. output_well_forward
+   reads 0.094, 0.059 and 0.148 V in pump_open at tt, ss_cold and ff_hot,
+   and pump_startup at ff_hot_high_rc leaves TOP3 0.345 V above the well
+   and unit 3's C2 bottom at -0.274 V (extracted pump core and driver).
+   The wider XMW1 costs 42 mV of open-loop VOUT at ss_cold, which reads
+   5.4604 V.
+
+Charge drawn back from VOUT
+   Each transfer drew about 0.82 pC back from VOUT at tt in pump_open
+   (extracted): the shifter, the switch's gate, the well, and the drag of
+   TOP3 and unit 3's C2 bottom from about 2 V up to VOUT while the switch
+   closes ahead of S2. Five changes were tried, each in pump_open or
+   pump_out_edge at its own corner: the well clamp narrowed from 16 to
+   4 um (kept; 0.503 to 0.494 pC on the schematic, 0.820 to 0.806 pC
+   extracted at tt); the unit 3 C2 bottom clamp's capacitor halved from
+   24 to 12 um (not kept: the C2 bottom fell to -0.331 V at
+   ff_hot_high_rc); the shifter's MP2 widened and MP1 lengthened to 2 um
+   (not kept: the wider MP2 drew more, and MP1 at 2 um raised the
+   switch's stress to 5.376 V); the GATEB wire moved (no gain, reverted);
+   and XMW1 narrower again (not kept, see above). Ordering S2 ahead of the
+   output switch would let the stack charge TOP3, but it brings back the
+   top-D2 stress of R1 and was not tried. supply_power stays open.
+
 Comparator and rail
 -------------------
 
@@ -202,6 +243,38 @@ Kickback through the selected source
    falls, and that the divider's lower capacitor was reduced to allow for
    the hold capacitor.
 
+Calibration through other switches than operation
+   The search ran with the INP hold plate on VSS through an NMOS, against
+   TAP through a PMOS in operation, matched at tt alone. At ss_cold one of
+   CI's ten samples kept 1.74 mV after trim, and 23 of 30 samples kept
+   more than half a step. Three changes, each run with comparator_cal on
+   ten fixed-seed samples (signoff sim, schematic):
+
+   1. The plate goes to VREF while CAL is high through copies of its TAP
+      switches, each gated by a minimum inverter, VREF held by eight MIM
+      units, and the INN plate through a copy of XPF in place of an NMOS
+      to VSS. At ss_cold the trimmed offset read 0.29 to 1.62 mV; the
+      worst sample landed two codes short (untrimmed -4.08 mV, code 3, at
+      about 0.82 mV a code).
+   2. With both plates and both inputs on VREF during the search, the two
+      inputs' kickback met in one capacitor, which operation, with INP on
+      TAP, never sees. The INP side now calibrates from its own node,
+      CALREF, fed from VREF through about 1 kohm and held by eight units
+      as TAP is. ss_cold 0.10 to 0.92 mV, tt 0.21 to 1.27 mV, ff_hot 0.06
+      to 1.31 mV. Adding devices draws the mismatch of each sample anew,
+      so the samples of the two runs are not the same dice.
+   3. Read at the waveform level, every residual at tt and ff_hot has the
+      sign of the untrimmed offset and is under one step (about 1.2 mV at
+      tt and 1.4 mV at ff_hot): the search keeps a bit while the
+      comparator still reads the untrimmed sign, so it truncates, and the
+      residual lies anywhere from zero to a whole step. The conditions
+      now agree; the search does not round.
+
+   The project row offset_trimmed_tight (1 mV) therefore stays open. A
+   search that rounds needs an element of half a step that pushes against
+   the correction while CAL is high, with the sign bit choosing its side,
+   in the comparator and the state machine together.
+
 Binary weights compress
    The weight of a trim unit falls as the total switched capacitance grows,
    so the steps at large codes are smaller and a few went backwards while
@@ -212,6 +285,45 @@ No VDDL drop before the clock starts
    Before the clock runs the domain draws only leakage, so VDDL sat at VDD.
    A bleed of three stacked diode-connected NMOS now draws 4.8 uA at ff_hot
    and almost nothing at ss_cold.
+
+VDDL at VDD where the thresholds are high
+   The bleed of three stacked NMOS diodes drew several uA at ff_hot and
+   almost nothing at ss. At ss, 1.98 V, -20 C with the passives high VDDL
+   sat 7.2 mV under VDD, and the first falling CLK edge put 2.114 V on a
+   driver device. local_rail is now a shunt clamp against VREF: a sense
+   string of unit strips compares a fraction of VDDL with VREF in an NMOS
+   pair whose long tail takes its gate from VREF, and a PMOS shunt sinks
+   what the domain does not draw. The level is set by the string's ratio
+   and VREF, not by a threshold, and VREF sees gates only. The amplifier's
+   output is the dominant pole (130 fF to VSS); the rail's step bench
+   (local_rail_step) shows a load release ringing by 1.2 to 1.4 mV at
+   ss_hv_cold and ff_hot_high_rc.
+
+Clamp off under the domain's heaviest draw
+   With the first clamp (6.9 kohm feed, level 1.855 V) the whole circuit
+   at ff_hot drew about 21 uA through the feed while the pump transferred
+   every cycle and the logic was clocked, so VDDL sat at 1.834 V, under
+   the clamp level, with the shunt off and the amplifier at its rail. At
+   READY the draw fell, and VDDL rose to 1.954 V, 26 mV under VDD, before
+   the amplifier slewed down (signoff sim of the whole circuit at ff_hot
+   on commit 657ff64). A 24 uA load released at 14 us in local_rail_step
+   reproduces it: 1.974 V at ss_hv_cold, ff_hot_high_rc and ff_hot. The
+   feed is now about 3.3 kohm and the level 1.832 V (10 strips over 19),
+   so a 1.98 V supply keeps the shunt conducting under 24 uA with the
+   resistors high, and the shunt is 8 um wide for the 50 uA it sinks idle
+   with the resistors low. The same release then peaks 100 to 109 mV under
+   VDD. The idle shunt current at 1.98 V is 38 to 52 uA; at 1.8 V and
+   below the clamp is off and costs only its string and amplifier, about
+   0.8 uA. A diode limiter on the amplifier's output, to hold the shunt at
+   its threshold while it is off, was tried and not kept: it took the
+   amplifier's whole output current, and the clamp never closed.
+
+Rail amplifier's tail kicked by the VREF edge
+   The whole-circuit bench holds VREF at 1.2 V from t = 0 behind 1 kohm, so
+   VREF rises in a few ns while VDD is still at 0 V. The gate charge of the
+   long tail devices threw the tail node to 2.83 V at 5.6 ns (stress_1v8 at
+   tt on commit 657ff64). The tail node now carries a MIM unit, as the
+   middle node of the tail already did.
 
 NOR middle nodes kicked by inputs rising together
    The middle node of a NOR's PMOS stack reached 2.13 V at ff_hot when both
