@@ -13,22 +13,20 @@ XC2 VDDL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 XC3 VDDL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30
 
 * sense divider
-* 10 strips over 19 put SENSE at VREF when VDDL is 29/19 of VREF, 1.832 V.
-* The clamp then holds VDDL about 150 mV under a 1.98 V supply at every
-* process and temperature, and stays off below a supply of about 1.83 V.
+* 6 strips over 11 put SENSE at VREF when VDDL is 17/11 of VREF, 1.855 V.
+* The clamp then holds VDDL about 120 mV under a 1.98 V supply at every
+* process and temperature, and stays off below a supply of about 1.86 V.
+* A string of 10 over 19 (1.832 V) left ngspice's operating point at
+* ss_cold with the string's nodes at thousands of volts.
 * The drop leaves room for the clock edges that kick the 1.8 V nodes of the
 * driver and comparator a few tens of mV past VDDL, and for VDDL rising past
 * its level for a few tens of ns as the domain stops drawing.
-XSU1 VDDL su1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86 ; about 0.53 Mohm, 0.12 uA in the string at 1.8 V
+XSU1 VDDL su1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86 ; about 0.53 Mohm, 0.2 uA in the string at 1.8 V
 XSU2 su1 su2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
 XSU3 su2 su3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
 XSU4 su3 su4 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
 XSU5 su4 su5 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSU6 su5 su6 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSU7 su6 su7 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSU8 su7 su8 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSU9 su8 su9 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSU10 su9 SENSE VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSU6 su5 SENSE VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
 XSL1 SENSE sl1 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
 XSL2 sl1 sl2 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
 XSL3 sl2 sl3 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
@@ -39,15 +37,7 @@ XSL7 sl6 sl7 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
 XSL8 sl7 sl8 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
 XSL9 sl8 sl9 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
 XSL10 sl9 sl10 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSL11 sl10 sl11 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSL12 sl11 sl12 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSL13 sl12 sl13 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSL14 sl13 sl14 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSL15 sl14 sl15 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSL16 sl15 sl16 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSL17 sl16 sl17 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSL18 sl17 sl18 VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
-XSL19 sl18 VSS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
+XSL11 sl10 VSS VSS sky130_fd_pr__res_xhigh_po W=0.35 L=86
 
 * speed-up pair
 * MIM capacitors in about the inverse ratio, so SENSE follows a supply ramp
@@ -98,7 +88,7 @@ XLD_S amp mirror VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.24 as=0.
 * XCOMP goes to VSS, not VDDL, so a fast rise of VDDL (the supply ramp, or
 * the domain going quiet after a transfer) opens the shunt at once, before
 * the amplifier has slewed.
-XSH VSS amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; sinks up to about 50 uA, a 1.98 V supply idle with the resistors low, at ss_cold too
+XSH VSS amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; sinks the 17 to 22 uA of a 1.98 V supply idle, with the gate swing to spare at ss_cold
 XCOMP amp VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 ; about 130 fF, which also holds the shunt open through a supply ramp
 
 * estimated wire load
