@@ -300,23 +300,38 @@ VDDL at VDD where the thresholds are high
    ss_hv_cold and ff_hot_high_rc.
 
 Clamp off under the domain's heaviest draw
-   With the first clamp (6.9 kohm feed, level 1.855 V) the whole circuit
-   at ff_hot drew about 21 uA through the feed while the pump transferred
-   every cycle and the logic was clocked, so VDDL sat at 1.834 V, under
-   the clamp level, with the shunt off and the amplifier at its rail. At
-   READY the draw fell, and VDDL rose to 1.954 V, 26 mV under VDD, before
-   the amplifier slewed down (signoff sim of the whole circuit at ff_hot
-   on commit 657ff64). A 24 uA load released at 14 us in local_rail_step
-   reproduces it: 1.974 V at ss_hv_cold, ff_hot_high_rc and ff_hot. The
-   feed is now about 3.3 kohm and the level 1.832 V (10 strips over 19),
-   so a 1.98 V supply keeps the shunt conducting under 24 uA with the
-   resistors high, and the shunt is 8 um wide for the 50 uA it sinks idle
-   with the resistors low. The same release then peaks 100 to 109 mV under
-   VDD. The idle shunt current at 1.98 V is 38 to 52 uA; at 1.8 V and
-   below the clamp is off and costs only its string and amplifier, about
-   0.8 uA. A diode limiter on the amplifier's output, to hold the shunt at
-   its threshold while it is off, was tried and not kept: it took the
-   amplifier's whole output current, and the clamp never closed.
+   With the first clamp (level 1.855 V, 3 um shunt) the whole circuit at
+   ff_hot drew about 21 uA through the 6.9 kohm feed while the pump
+   transferred every cycle and the logic was clocked, so VDDL sat at
+   1.834 V, under the clamp level, with the shunt off and the amplifier at
+   its rail. At READY the draw fell, and VDDL rose to 1.954 V, 26 mV under
+   VDD, before the amplifier slewed down (signoff sim of the whole circuit
+   at ff_hot on commit 657ff64). local_rail_step now releases a 24 uA load
+   at 14 us, which reproduces it: 1.974 V at ss_hv_cold, ff_hot_high_rc
+   and ff_hot. Three changes were run in local_rail_step at those corners
+   and pump_open at ss_cold (signoff sim, extracted pump core and driver):
+
+   1. A feed of about 3.3 kohm, the level at 1.832 V (10 strips over 19)
+      and an 8 um shunt keep the shunt conducting under 24 uA with the
+      resistors high: the release peaked 100 to 109 mV under VDD. But VDDL
+      at ss_cold then sat higher, the driver's chain ran faster and its
+      transfer window shorter, and open-loop VOUT at ss_cold fell from
+      5.432 to 5.299 V, under the 5.4 V row. Not kept.
+   2. A diode-connected PMOS on the amplifier's output, to hold the shunt
+      at its threshold while it is off, took the amplifier's whole output
+      current, and the clamp never closed. Not kept.
+   3. Feeds of about 4.6 and 5.5 kohm: the release peaked 74 to 97 mV and
+      30 to 86 mV under VDD, and open-loop VOUT at ss_cold read 5.385 V
+      with 5.5 kohm. Not kept.
+
+   The feed stays at about 6.9 kohm, with the level at 1.832 V and the
+   8 um shunt, which lowers VDDL at a 1.98 V supply by 23 mV and leaves
+   the 24 uA release at 4 to 7 mV under VDD at ss_hv_cold and
+   ff_hot_high_rc (56 mV at ff_hot). A clamp that catches the release
+   without costing ss_cold needs a driver whose transfer window does not
+   shorten with VDDL, which goes with the pump's headroom. The idle shunt
+   current at 1.98 V is 19 to 26 uA; at 1.8 V and below the clamp is off
+   and costs only its string and amplifier, about 0.8 uA.
 
 Rail amplifier's tail kicked by the VREF edge
    The whole-circuit bench holds VREF at 1.2 V from t = 0 behind 1 kohm, so
