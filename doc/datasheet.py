@@ -545,9 +545,9 @@ def write_datasheet(arguments):
         "## Supply power",
         "",
         f"The transistor figure at tt is {transistor_power[0]:.4g} uW (row supply_power, extracted pump and driver, "
-        "other blocks schematic). The calibration logic is not in that run, because it runs in d_cosim and draws "
-        "no supply current there. The flow's power report of the routed cal_fsm (typical Liberty, 10 MHz, "
-        f"activities set rather than simulated), from {arguments.run}, gives it separately:",
+        "other blocks schematic). The calibration logic runs in d_cosim, so that run draws its supply current "
+        "from VDDL as a cycle average sized from the flow's power report of the routed cal_fsm (typical Liberty, "
+        f"10 MHz, activities set rather than simulated), which {arguments.run} gives as:",
         "",
         "| Logic state | Power (uW) |",
         "|---|---|",

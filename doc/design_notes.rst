@@ -296,7 +296,7 @@ VDDL at VDD where the thresholds are high
    what the domain does not draw. The level is set by the string's ratio
    and VREF, not by a threshold, and VREF sees gates only. The amplifier's
    output is the dominant pole (130 fF to VSS); the rail's step bench
-   (local_rail_step) shows a load release ringing by 1.2 to 1.4 mV at
+   (local_rail_step) shows a 4 uA load release ringing by 1.5 mV at
    ss_hv_cold and ff_hot_high_rc.
 
 Clamp off under the domain's heaviest draw
@@ -324,14 +324,18 @@ Clamp off under the domain's heaviest draw
       30 to 86 mV under VDD, and open-loop VOUT at ss_cold read 5.385 V
       with 5.5 kohm. Not kept.
 
-   The feed stays at about 6.9 kohm, with the level at 1.832 V and the
-   8 um shunt, which lowers VDDL at a 1.98 V supply by 23 mV and leaves
-   the 24 uA release at 4 to 7 mV under VDD at ss_hv_cold and
-   ff_hot_high_rc (56 mV at ff_hot). A clamp that catches the release
-   without costing ss_cold needs a driver whose transfer window does not
-   shorten with VDDL, which goes with the pump's headroom. The idle shunt
-   current at 1.98 V is 19 to 26 uA; at 1.8 V and below the clamp is off
-   and costs only its string and amplifier, about 0.8 uA.
+   The feed stays at about 6.9 kohm and the level at 1.855 V (6 strips
+   over 11): with 10 over 19 and the 6.9 kohm feed, ngspice's operating
+   point in pump_open at ss_cold put the string's nodes at thousands of
+   volts and VDDL at -1.09 V, and the run went on from there. The shunt
+   is 8 um wide and the amplifier's tail carries a MIM unit. The 24 uA
+   release then peaks 4.7, 6.6 and 6.6 mV under VDD at ss_hv_cold,
+   ff_hot_high_rc and ff_hot, a listed miss; the 4 uA step releases with
+   9 to 10 mV of overshoot and 1.5 mV of ringing. A clamp that catches the
+   heavy release without costing ss_cold needs a driver whose transfer
+   window does not shorten with VDDL, which goes with the pump's headroom.
+   The idle shunt current at 1.98 V is 18 to 22 uA; at 1.8 V and below the
+   clamp is off and costs only its string and amplifier, about 0.9 uA.
 
 Rail amplifier's tail kicked by the VREF edge
    The whole-circuit bench holds VREF at 1.2 V from t = 0 behind 1 kohm, so
