@@ -12,7 +12,13 @@ C1 to C3 give the figures of the first complete circuit's sign-off run. R8
 to R15 give those of the second revision: the sign-off run that .ci/run
 makes on a clean clone (schematic, tt, ss_cold and ff_hot) and the crossings
 run of make crossings (schematic), as each entry says. Where a run has not
-been made yet, the entry says so.
+been made yet, the entry says so. R16 to R23 came from reading the third
+revision, with the pump core and driver drawn and extracted, at the
+sign-off corners and the crossings; their figures are from signoff sim runs
+of the fourth revision with the pump core and driver extracted, as each
+entry says, and doc/crossings.rst gives its crossings. R18, R21 and R24
+belong to the pump's headroom and layout, are listed in signoff/pending,
+and are not in this table yet.
 
 .. list-table::
    :header-rows: 1
@@ -220,3 +226,99 @@ been made yet, the entry says so.
        but 2.028 V at ff_hot on the drawn driver's T node at the first CLK
        edge, a listed miss. comparator_trim_step holds the comparator's
        own kick at 1.80 to 1.96 V.
+   * - R16
+     - The output switch's well floated through the closing edge and was
+       kicked 0.50 to 0.51 V above VOUT on every regulation transfer, so
+       stress_5v read 5.4999 V at ss_cold with VOUT at 4.991 V, and any
+       VOUT higher in its band would have failed it. stack_top_peak
+       watched TOP3, which peaks lower.
+     - blocks stress_5v
+     - A MIM of about 0.4 pF from the well to VOUT holds the well through
+       the transfer; the native clamp from TOP to the well is 8 um wide
+       (16 um before), and XMW1, the transfer tie, 16 um, so the well
+       follows TOP in the first start-up transfers. stack_top_peak reads
+       the higher of TOP3 and the well on the first transfer.
+     - output_well_kick row (top, every corner, at most 0.2 V): 0.057,
+       0.060 and 0.065 V at tt, ss_cold and ff_hot; stress_5v 5.209,
+       5.216 and 5.197 V (signoff sim runs, pump core and driver
+       extracted: tt and ss_cold on commit 99a828a, whose rail string of
+       10 over 19 is off at 1.62 and 1.8 V, ff_hot on commit 54768b9). The
+       crossings are in doc/crossings.rst. Open-loop VOUT at ss_cold
+       reads 5.432 V, 29 mV under the figure before the well capacitor,
+       the wider clamp and the driver's latch loads.
+   * - R17
+     - Each transfer drew about 0.8 pC back from VOUT, 0.4 pC of it to
+       drag TOP3 and unit 3's C2 bottom from about 2 V up to VOUT, and
+       the stack paid for it again from VDD; supply_power 57.1 uW at tt.
+     - blocks supply_power
+     - The breakdown by block and cycle in the design notes (Supply
+       power) came first; supply_power is now averaged over whole
+       transfer periods. Attempts at the drag, each recorded in the
+       design notes (Charge drawn back from VOUT): the well clamp
+       narrowed (0.820 to 0.806 pC a transfer), unit 3's clamp capacitor
+       halved (C2 bottom -0.331 V at ff_hot_high_rc, not kept), the
+       shifter resized (stress 5.376 V, not kept), the GATEB wire moved
+       (no gain). Ordering S2 ahead of the switch brings back R1.
+     - supply_power row at tt: 60.5 uW (signoff sim of commit 99a828a),
+       still open in signoff/pending. The output well capacitor, the
+       wider XMW1 and the driver's latch loads of R20 cost about 3.4 uW
+       of it.
+   * - R19
+     - The state machine in d_cosim drew nothing from VDDL, although its
+       clock runs through calibration and the whole ramp.
+     - degrades margin
+     - The logic stand-in draws the flow's reported power from VDDL as an
+       equivalent capacitance switched once a clock period (515 fF
+       clocked, 34.3 fF with the clock gated), gated as the clock gate is.
+     - top bench at every corner: ramp 18.8, 22.6 and 15.6 us, enable to
+       ready 22.5, 26.6 and 19.3 us, sequence margin 27.9, 6.5 and
+       34.2 ns at tt, ss_cold and ff_hot (the runs of R16). The
+       sequence margin at ss_cold misses the 10 ns row: VDDL sags to
+       1.48 V in the ramp with the logic's 9 uA through the rail. Listed
+       in signoff/pending.
+   * - R20
+     - QB, the decision latch's output, rose about 0.14 V above VDDL on
+       rising CLK edges (2.027 V at ff_hot on XT_NA's gate), with the
+       drawn CLK wire beside it.
+     - blocks stress_1v8
+     - MOS loads to each rail on LX and QB (about five times the CLK
+       coupling), the latch inverter twice as strong, and loads on T,
+       S1N and CLKB; OBP's inverter doubled. VDDL is not lowered for it.
+     - stress_1v8 at every corner: 1.847 V at tt and 1.752 V at ss_cold;
+       at ff_hot 2.006 V, now on a driver device at 21.5 us when VDDL
+       rises at READY (R22), not at the CLK edge. The crossings with VDD
+       at 1.98 V are in doc/crossings.rst.
+   * - R22
+     - The three-NMOS bleed held VDDL only 7.2 mV under VDD at ss, 1.98 V,
+       -20 C with the passives high, and 2.114 V reached a driver device.
+     - blocks stress_1v8
+     - local_rail is a shunt clamp against VREF: a sense string of unit
+       strips (6 over 11, 1.855 V), an NMOS pair whose long tail takes its
+       gate from VREF (VREF sees gates only), and an 8 um PMOS shunt, the
+       amplifier's output compensated by 130 fF to VSS. Under the whole
+       circuit's heaviest draw at 1.98 V (about 21 uA at ff_hot) VDDL
+       falls under the clamp level and the shunt turns off; at READY the
+       draw falls and VDDL rises to within 26 mV of VDD before the
+       amplifier slews. Three attempts at it are in the design notes
+       (Clamp off under the domain's heaviest draw); the one that held
+       the release cost 0.13 V of open-loop VOUT at ss_cold.
+     - local_rail_step at ss_hv_cold, ff_hot_high_rc and ff_hot: idle
+       139, 139 and 129 mV under VDD, a 4 uA release with 1.5 mV of
+       ringing, a 24 uA release peaking 4.7, 6.6 and 6.6 mV under VDD
+       (listed miss). Whole circuit at ff_hot: stress_1v8 2.006 V,
+       listed in signoff/pending.
+   * - R23
+     - The search ran with the INP hold plate on VSS through an NMOS, and
+       the condition matched operation at tt alone; at ss_cold CI's
+       sample 9 kept 1.74 mV after trim.
+     - blocks offset_trimmed
+     - With CAL high, INP and its hold plate reach CALREF, a node of
+       their own fed from VREF through about 1 kohm and held by eight MIM
+       units as TAP is, through copies of the TAP switches; the INN plate
+       reaches VREF through a copy of XPF. The search truncates: the
+       residual keeps the untrimmed sign and lies anywhere within one
+       step.
+     - offset_trimmed row (2 mV): met. offset_trimmed_tight project row
+       (1 mV, ten samples at each corner): 0.92 mV at ss_cold, 1.27 mV at
+       tt and 1.31 mV at ff_hot (comparator_cal, signoff sim of commit
+       00ef7f0), listed in signoff/pending with its three attempts.

@@ -59,13 +59,13 @@ The drawn pump's own configuration (signoff/lilheap_pump.toml) holds the open-lo
 | Block | Ports | Contents |
 |---|---|---|
 | pump_unit1, pump_unit2, pump_unit3 | VDD VSS PH S1G SW BASE TOP | C1 (two 28 um MIM units) and C2 (one), native diodes D1 and D2, S1, S2 and its active-load inverter; one leaf cell a sizing, and unit 3 has a native clamp on its C2 bottom |
-| pump_out | TOP VOUT OG OGB VSS | output PMOS, its well switch, transfer tie and native clamp, and the level shifter from VOUT |
+| pump_out | TOP VOUT OG OGB VSS | output PMOS, its well switch, transfer tie, native clamp and a 0.4 pF MIM from the well to VOUT, and the level shifter from VOUT |
 | pump_core | VDD VSS PH S1G SW1 SW2 SW3 OG OGB VOUT | the three units and one pump_out |
 | pump_driver | VDD VDDL VSS CLK GO PH S1G SW1 SW2 SW3 OG OGB | decision latch, a chain of current-starved inverters that times the sequence, 5 V output stages |
-| local_rail | VDD VDDL VSS | 8 kohm kit resistor, three 30 um MIM units and a diode bleed |
+| local_rail | VDD VDDL VSS VREF | 6.9 kohm kit resistor, three 30 um MIM units, and a shunt clamp that holds VDDL at 17/11 of VREF (1.855 V) when the supply is above it: a sense string of unit strips, an NMOS pair with a tail gated by VREF, and a PMOS shunt |
 | reservoir | VOUT VSS | 50 pF of stacked MIM |
 | divider | VOUT TAP VSS | 25 equal res_xhigh_po segments, the upper 14 on an n-well tied to VOUT, and a speed-up pair of 16 um MIM units |
-| cal_mux | VDDL VSS TAP VREF CAL INP INN | transmission gates, hold capacitors and the tap clamp that holds TAP at ground until VDDL is valid |
+| cal_mux | VDDL VSS TAP VREF CAL INP INN | transmission gates, hold capacitors, a calibration source for INP (CALREF, fed from VREF and held as TAP is) reached through copies of the TAP switches, and the tap clamp that holds TAP at ground until VDDL is valid |
 | comparator | VDDL VSS CLK INP INN TRIM6 ... TRIM0 CMP | StrongARM latch, SR latch, trim array |
 | clock_in | VDDL VSS CLKIN CLK | clock input buffer from VDD levels |
 | logic_in | VDDL VSS PAD OUT | slow input buffer for EN and RST_N |
