@@ -261,3 +261,340 @@ At 1.98 V and 85 C the diode bleed holds VDDL 93 mV under VDD. Cold or at
 1.62 V the bleed is nearly off and VDDL sits 13 to 24 mV under VDD, which
 is harmless because VDD itself is within the 1.98 V stress limit of the
 1.8 V devices.
+
+Fourth revision, pump core and driver extracted
+-----------------------------------------------
+
+Figures from one ``make crossings`` run on commit 54768b9, with the pump
+core (three units and the output stage) and the driver extracted from
+their layouts and the other blocks schematic. Every bench ran at every
+crossing and every run finished; a run that exits 1 missed a row or, for
+pump_startup at ss_cold_low_rc, found that VOUT never reached 5.0 V. The
+misses are listed in signoff/pending.
+
+Whole circuit (top bench)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - regulates
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - VOUT mean (V)
+     - 4.90 to 5.10
+     - 5.017
+     - 4.997
+     - 5.009
+     - 5.002
+   * - ripple (mV)
+     - 80
+     - 32.8
+     - 27.6
+     - 28.8
+     - 31.1
+   * - enable to ready (us)
+     - 40
+     - 18.95
+     - 27.45
+     - 35.35
+     - 19.65
+   * - stress, 5 V MOS (V)
+     - 5.5
+     - 5.243
+     - 5.256
+     - 5.205
+     - 5.193
+   * - stress, 1.8 V MOS (V)
+     - 1.98
+     - 2.019 (missed)
+     - 1.654
+     - 1.758
+     - 1.991 (missed)
+   * - supply power (uW), judged at tt only
+     - 55
+     - 66.5
+     - 80.2
+     - 132.2
+     - 68.1
+   * - lowest C2 bottom, unit 3 (V)
+     - -0.3
+     - -0.256
+     - -0.168
+     - -0.072
+     - -0.274
+   * - output well forward (V)
+     - 0.4
+     - 0.378
+     - 0.291
+     - 0.386
+     - 0.304
+   * - output well above VOUT after READY (V)
+     - 0.2
+     - 0.055
+     - 0.066
+     - 0.074
+     - 0.061
+   * - unresolved decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - sequence margin (ns)
+     - 10
+     - 29.6
+     - 25.3
+     - 11.0
+     - 33.4
+   * - VDDL closest to VDD (mV), from 1 us on
+     - 50 at 1.98 V
+     - 31.7
+     - 8.0
+     - 5.4
+     - 42.6
+
+The two 1.8 V misses come when READY rises (21.7 us at ss_hv_cold, on the
+pulse-skipping gate, and 22.3 us at ff_hot_high_rc, on a driver device):
+the logic's clock is gated and the pump starts to skip, the domain's draw
+falls by about 17 uA, and VDDL rises to within 32 and 43 mV of VDD before
+the rail's amplifier slews from its rail and opens the shunt (design
+notes, Clamp off under the domain's heaviest draw). The clock edges
+themselves no longer set the stress. Enable to ready at ss_cold_low_rc
+keeps 11.6% of margin.
+
+Open-loop VOUT (pump_open, 1.25 uA, settled)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - VOUT (V)
+     - 5.4
+     - 6.536
+     - 5.359 (missed)
+     - 5.069 (missed)
+     - 6.685
+   * - stack top or well, first transfer (V)
+     - 5.5
+     - 5.404
+     - 5.339
+     - 5.378
+     - 5.441
+   * - well above VOUT (V)
+     -
+     - 0.077
+     - 0.077
+     - 0.076
+     - 0.075
+   * - sequence margin, every cycle (ns)
+     -
+     - 30.0
+     - 26.0
+     - 13.2
+     - 33.7
+
+The pump lacks headroom at the low supply with the passives low; this is
+the pump's headroom (review R18), which goes with the next revision of the
+pump and driver.
+
+Start-up from 0 V (pump_startup), output stage (pump_out_edge) and driver
+(driver_sequence)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - pump_startup: 0 to 5.0 V (us)
+     -
+     - 17.4
+     - 26.0
+     - never (missed)
+     - 17.3
+   * - pump_startup: lowest C2 bottom (V)
+     - -0.3
+     - -0.269
+     - -0.175
+     -
+     - -0.282
+   * - pump_startup: output well forward (V)
+     - 0.4
+     - 0.286
+     - 0.281
+     -
+     - 0.346
+   * - pump_out_edge: stress, 5 V MOS (V)
+     - 5.5
+     - 5.247
+     - 5.237
+     - 5.308
+     - 5.266
+   * - pump_out_edge: well above VOUT (V)
+     -
+     - 0.077
+     - 0.085
+     - 0.080
+     - 0.082
+   * - pump_out_edge: stress, 1.8 V MOS (V)
+     - 1.98
+     - 1.947
+     - 1.575
+     - 1.591
+     - 1.923
+   * - driver_sequence: sequence margin (ns)
+     -
+     - 30.2
+     - 26.6
+     - 14.7
+     - 33.9
+   * - driver_sequence: transfer window (ns)
+     -
+     - 8.9
+     - 10.5
+     - 15.6
+     - 7.4
+   * - driver_sequence: stress, 1.8 V MOS (V)
+     - 1.98
+     - 1.935
+     - 1.644
+     - 1.659
+     - 1.956
+
+Rail (local_rail_drop, local_rail_step)
+
+local_rail_step runs with VDD at 1.98 V at every crossing, as its comment
+says; local_rail_drop at each crossing's own supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - local_rail_drop: idle drop (mV)
+     -
+     - 125.5
+     - 17.6
+     - 16.2
+     - 126.2
+   * - local_rail_drop: highest VDDL (V)
+     -
+     - 1.859
+     - 1.603
+     - 1.604
+     - 1.859
+   * - local_rail_step: idle drop at 1.98 V (mV)
+     -
+     - 138.6
+     - 128.9
+     - 128.1
+     - 139.5
+   * - local_rail_step: start-up peak (V)
+     -
+     - 1.840
+     - 1.914
+     - 1.873
+     - 1.844
+   * - local_rail_step: 4 uA release overshoot (mV)
+     -
+     - 8.8
+     - 9.7
+     - 8.9
+     - 9.9
+   * - local_rail_step: 4 uA release ringing (mV)
+     -
+     - 1.5
+     - 0.1
+     - 0.1
+     - 1.5
+   * - local_rail_step: 24 uA release, peak under VDD (mV)
+     -
+     - 4.7
+     - 6.6
+     - 5.4
+     - 6.6
+
+Comparator, divider, clock and logic inputs
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - tap_tracking, divider_track (mV)
+     - 15
+     - 5.36
+     - 7.21
+     - 6.51
+     - 5.30
+   * - tap_at_power_up, divider_startup (mV)
+     - 15
+     - 6.74
+     - 14.53
+     - 9.06
+     - 13.06
+   * - divider_ratio, worst of 10 samples (mV)
+     - 20
+     - 14.98
+     - 14.86
+     - 15.00
+     - 14.80
+   * - divider_current (uA)
+     - 0.25
+     - 0.181
+     - 0.245
+     - 0.245
+     - 0.181
+   * - comparator_decide: decisions_ok
+     -
+     - 0 (listed miss)
+     - 1
+     - 1
+     - 1
+   * - trim_step_stress, comparator_trim_step (V)
+     - 1.98
+     - 1.995 (missed)
+     - 1.597
+     - 1.654
+     - 1.961
+   * - clock_in_edge: CLK high peak (V)
+     -
+     - 1.942
+     - 1.568
+     - 1.582
+     - 1.922
+   * - logic_in_edge: stress, 1.8 V MOS (V)
+     - 1.98
+     - 1.976
+     - 1.606
+     - 1.631
+     - 1.957
+
+comparator_decide and comparator_trim_step at ss_hv_cold are the listed
+misses of signoff/pending; the second reads the SR latch's q kicked below
+VSS, not the rail.

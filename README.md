@@ -52,7 +52,7 @@ The pump core (pump_unit1 to pump_unit3 and pump_out) and pump_driver are drawn,
 | Routed DRC violations of cal_fsm | 0 max | OpenROAD flow | 0 (flow's own corners) | | | met |
 | Setup / hold slack of cal_fsm, slow and fast, 5% derate (ns) | 0 min | OpenROAD flow | 19.03 / 0.25 (flow's own corners) | | | met |
 
-The drawn pump's own configuration (signoff/lilheap_pump.toml) holds the open-loop row on the pump alone, with every pump cell extracted, and checks DRC and LVS of the five drawn cells. Every unmet row is listed with its reason in signoff/pending, as are the whole-circuit crossings, which have not been run on the drawn pump yet. The crossings of the schematic and of the rail and clock input are in doc/crossings.rst.
+The drawn pump's own configuration (signoff/lilheap_pump.toml) holds the open-loop row on the pump alone, with every pump cell extracted, and checks DRC and LVS of the five drawn cells. Every unmet row is listed with its reason in signoff/pending, with the misses at the crossings. doc/crossings.rst gives every bench at the four crossings, on the schematic and on the drawn pump core and driver (make crossings on commit 54768b9).
 
 ## Blocks
 
