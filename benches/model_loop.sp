@@ -60,6 +60,10 @@ cw_vout vout 0 50f
 .ic v(vout)=4.97 v(inp)=1.193 v(inn)=1.2
 .ic v(xcore.xu1.a)={refill} v(xcore.xu2.a)={refill} v(xcore.xu3.a)={refill}
 .ic v(xcore.top1)={stack} v(xcore.top2)={stack} v(xcore.top3)={stack}
+* Without a start near the rails, the operating point has landed on a
+* solution with VDDL at 7.4 V and VREF at 8.7 V (the divider's lower strip
+* doubled), from which the run never pumped; Newton starts from the rails.
+.nodeset v(vddl)={vdd-0.05} v(vref)=1.2
 
 .control
 set num_threads=1

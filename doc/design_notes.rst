@@ -337,6 +337,20 @@ Clamp off under the domain's heaviest draw
    The idle shunt current at 1.98 V is 18 to 22 uA; at 1.8 V and below the
    clamp is off and costs only its string and amplifier, about 0.9 uA.
 
+Operating points off the rails
+   Decks that start from an operating point rather than from zero can
+   land, after ngspice's gmin stepping, on a solution far outside the
+   supplies. With the sense string at 10 strips over 19, pump_open at
+   ss_cold started with VDDL at -1.09 V and the string's nodes at
+   thousands of volts; with the divider's planted strip slip, model_loop
+   at tt started with VDDL at 7.4 V and VREF at 8.7 V and never pumped, so
+   the slip gave no figure at all (the clean-clone run of commit 128193a).
+   Both runs went on without an error. model_loop now sets VDDL and VREF
+   with .nodeset. pump_open, driver_sequence and local_rail_drop printed
+   VDDL figures within the rails in the crossings run of commit 54768b9;
+   the other decks that start from an operating point were not read for
+   it.
+
 Rail amplifier's tail kicked by the VREF edge
    The whole-circuit bench holds VREF at 1.2 V from t = 0 behind 1 kohm, so
    VREF rises in a few ns while VDD is still at 0 V. The gate charge of the
