@@ -103,7 +103,7 @@ Wiring is the total extracted capacitance of each cell from `signoff run signoff
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Magic, OpenROAD with Yosys and OpenROAD-flow-scripts under FLOW_HOME, Python 3 with NumPy, pytest and matplotlib (`.ci/run` installs the last two into a virtual environment in build/venv when missing), and the sky130A PDK under PDK_ROOT. signoff runs every bench at the typical, slow and fast corners and holds each figure to its limit in signoff/lilheap.limits.toml (signoff/lilheap.toml) and, for the drawn pump core and driver, in signoff/lilheap_pump.limits.toml (signoff/lilheap_pump.toml). The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, which is the state of this revision. On the clean-clone run of commit 128193a, `.ci/run` took 53.5 minutes on 8 cores and 298 core-minutes of CPU (user and system time, from /usr/bin/time), about twice the 150 core-minutes that CI aims at, so a 2-core machine would need about 150 minutes, over the 120-minute limit; signoff's spec check took 47 minutes of it and its planted faults 6. That run failed on one planted fault (design notes, Operating points off the rails), which the next commit mends; its cost is the same. The comparator's trim scan is the longest run: about 38 core-minutes at each corner, since each of its 1008 transients now reads its decision after one settling decision, and the three whole-circuit runs with the extracted pump take about as much again (about 48 core-minutes at ss_cold, 36 at tt and 26 at ff_hot on the run of commit a533188). On the run of commit 5d4ef10, before the settling decision, .ci/run took 30 minutes and 152 core-minutes. ngspice's KLU solver gave no gain on this circuit (196 s against 203 s for the first 8 us at tt), because the time goes into device evaluation.
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Magic, OpenROAD with Yosys and OpenROAD-flow-scripts under FLOW_HOME, Python 3 with NumPy, pytest and matplotlib (`.ci/run` installs the last two into a virtual environment in build/venv when missing), and the sky130A PDK under PDK_ROOT. signoff runs every bench at the typical, slow and fast corners and holds each figure to its limit in signoff/lilheap.limits.toml (signoff/lilheap.toml) and, for the drawn pump core and driver, in signoff/lilheap_pump.limits.toml (signoff/lilheap_pump.toml). The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, which is the state of this revision. On the clean-clone run of commit 128193a, `.ci/run` took 53.5 minutes on 8 cores and 298 core-minutes of CPU (user and system time, from /usr/bin/time), about twice the 150 core-minutes that CI aims at, so a 2-core machine would need about 150 minutes, over the 120-minute limit; signoff's spec check took 47 minutes of it and its planted faults 6. That run failed on one planted fault (design notes, Operating points off the rails), which commit 0c0d87c mends; on the clean-clone run of 0c0d87c the trim scan at tt then ran past its 45-minute limit with the rest of CI beside it, so that run did not pass either, and the limit is now 90 minutes (signoff/pending, ci_cost). The comparator's trim scan is the longest run: about 38 core-minutes at each corner, since each of its 1008 transients now reads its decision after one settling decision, and the three whole-circuit runs with the extracted pump take about as much again (about 48 core-minutes at ss_cold, 36 at tt and 26 at ff_hot on the run of commit a533188). On the run of commit 5d4ef10, before the settling decision, .ci/run took 30 minutes and 152 core-minutes. ngspice's KLU solver gave no gain on this circuit (196 s against 203 s for the first 8 us at tt), because the time goes into device evaluation.
 
 ## Running
 
