@@ -749,11 +749,15 @@ comparator_trim_step, 1.9611 V at ff_hot (limit 1.98 V)
    its cause are not named here yet. At the crossing ss_hv_cold the same
    bench misses (1.9958 V, on the list of pending items).
 
-stack_top_peak, 5.418 V at ff_hot (limit 5.5 V)
-   TOP3 on the first transfer after a 2 us skip, read by pump_open's own
-   measure. pump_open writes no raw file, so the waveform was not read at
-   its peak.
+stack_top_peak, 5.416 V at ff_hot (limit 5.5 V)
+   The higher of TOP3 and the output well on the first transfer after a
+   2 us skip, read by pump_open's own measure (signoff sim of commit
+   54768b9, extracted pump core and driver; 5.441 V at ff_hot_high_rc).
+   pump_open now writes a raw file, but its waveform has not been read at
+   the peak, so the node and its cause are not named here yet.
 
-open_loop_vout, 5.461 V at ss_cold (limit 5.4 V)
-   The settled pump_open VOUT at 1.25 uA; the pump's strength at ss_cold
-   sets it (review R18). No raw file, so no waveform was read.
+open_loop_vout, 5.432 V at ss_cold (limit 5.4 V)
+   The settled pump_open VOUT at 1.25 uA (signoff sim of commit 54768b9,
+   extracted pump core and driver); the pump's strength at ss_cold sets
+   it (review R18). pump_open now writes a raw file, but its waveform has
+   not been read.
