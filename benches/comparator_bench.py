@@ -8,6 +8,8 @@ from offset_search import Ngspice, environment_value, level, trim_bits
 PERIOD_NS = 100
 FIRST_EDGE_NS = 10
 SAMPLE_AFTER_EDGE_NS = 40
+PAUSE_AFTER_EDGE_NS = 65
+RUNNING_STOP = "200u"
 VREF = 1.2
 RAIL_DROP = 0.08
 TRAN_STEP = "0.1n"
@@ -114,8 +116,35 @@ class Fixture:
         self.set_input(difference)
         return self.decisions(1)[0]
 
+    def start_running(self):
+        """Starts the one transient that the running decisions share.
+
+        The first decision after the operating point is taken and not read. Inputs and trim code are
+        changed while the transient is paused in the reset half of a clock period, 65 ns after its
+        rising edge, so each decision follows the one before as it does in the calibration loop.
+        """
+        self.edge = 0
+        self.session.command("save v(cmp)")
+        self.session.run_until(running_pause_ns(0) * 1e-9, f"{TRAN_STEP} {RUNNING_STOP}")
+        self.runs += 1
+
+    def decide_running(self, difference):
+        """CMP at the next rising edge of the running transient, with INP - INN = difference."""
+        self.set_input(difference)
+        self.edge += 1
+        self.session.run_until(running_pause_ns(self.edge) * 1e-9)
+        read = FIRST_EDGE_NS + self.edge * PERIOD_NS + SAMPLE_AFTER_EDGE_NS
+        return level(self.session.measure("decision", f"find v(cmp) at={read}n"), self.vddl)
+
     def close(self):
         self.session.close()
+
+
+def running_pause_ns(edge):
+    """Pause of the running transient after the decision at rising edge number edge."""
+    if edge < 0:
+        raise ValueError(f"bad edge number {edge!r}")
+    return FIRST_EDGE_NS + edge * PERIOD_NS + PAUSE_AFTER_EDGE_NS
 
 
 def fail(message):

@@ -113,6 +113,33 @@ def find_trip(decide, guess, span, limit, resolution):
     return _narrow(decide, low, high, resolution)
 
 
+def track_trip(decide, guess, step, limit, resolution):
+    """Trip point near guess, with decisions taken one after another in a running transient.
+
+    The first pair of decisions sits step either side of guess. A pair that does not bracket the trip
+    point moves outward, doubling its stride, until it does or passes +- limit. The bracket is then
+    bisected to resolution, as in find_trip.
+    """
+    if not step > 0 or not resolution > 0:
+        raise MeasurementError(f"bad step {step!r} or resolution {resolution!r}")
+    low, high = guess - step, guess + step
+    if decide(low) == 1:
+        while True:
+            high, low = low, low - step
+            step *= 2
+            if low < -limit:
+                raise MeasurementError(f"no trip point above {-limit:.6g}")
+            if decide(low) == 0:
+                break
+    else:
+        while decide(high) == 0:
+            low, high = high, high + step
+            step *= 2
+            if high > limit:
+                raise MeasurementError(f"no trip point below {limit:.6g}")
+    return _narrow(decide, low, high, resolution)
+
+
 # trim scan
 
 def scan_order():
@@ -184,6 +211,19 @@ class Ngspice:
         lines = self.command(f"tran {step} {stop}")
         if not any(line.startswith("No. of Data Rows") for line in lines):
             raise MeasurementError("transient run gave no data")
+
+    def run_until(self, time, start=None):
+        """Starts the transient with the tran arguments start, or resumes it, up to a pause at time (s).
+
+        Only a paused run deletes the pause before it, because "delete all" also removes the save list,
+        which the transient reads when it starts.
+        """
+        if start is None:
+            self.command("delete all")
+        self.command(f"stop when time = {time:.6e}")
+        lines = self.command(f"tran {start}" if start is not None else "resume")
+        if not any("condition met" in line for line in lines):
+            raise MeasurementError(f"transient did not pause at {time:.6g} s")
 
     def measure(self, name, expression):
         lines = self.command(f"meas tran {name} {expression}")

@@ -7,11 +7,10 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from comparator_bench import Fixture, fail
-from offset_search import MeasurementError, environment_value, find_trip, range_and_step, scan_order, signed_code
+from offset_search import MeasurementError, environment_value, range_and_step, scan_order, signed_code, track_trip
 
 RESOLUTION = 0.05e-3
-SETTLE = 1
-SPAN = 0.6e-3
+STEP = 0.1e-3
 LIMIT = 0.2
 
 
@@ -19,13 +18,17 @@ def main():
     folder = Path(environment_value("SIGNOFF_DIR"))
     trips = {}
     try:
-        fixture = Fixture(folder, "comparator trim scan", settle=SETTLE)
+        fixture = Fixture(folder, "comparator trim scan")
         try:
             fixture.set_cal(False)
             guess, slope = -0.05, 0.0
+            first = scan_order()[0]
+            fixture.set_code(*first)
+            fixture.set_input(guess)
+            fixture.start_running()
             for sign, magnitude in scan_order():
                 fixture.set_code(sign, magnitude)
-                trip = find_trip(fixture.decide_input, guess + slope, max(SPAN, abs(slope)), LIMIT, RESOLUTION)
+                trip = track_trip(fixture.decide_running, guess + slope, STEP, LIMIT, RESOLUTION)
                 if trips:
                     slope = trip - guess
                 trips[(sign, magnitude)] = guess = trip
@@ -43,7 +46,7 @@ def main():
     print(f"range_mv = {trim_range * 1e3:.3f}")
     print(f"step_mv = {step * 1e3:.3f}")
     print(f"offset_zero_mv = {trips[(1, 0)] * 1e3:.3f}")
-    print(f"transients = {fixture.runs}")
+    print(f"decisions = {fixture.edge}")
 
 
 if __name__ == "__main__":

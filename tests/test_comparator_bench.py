@@ -5,7 +5,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
-from comparator_bench import sample_times_ns
+from comparator_bench import running_pause_ns, sample_times_ns
 
 
 def test_first_decision_read_40_ns_after_its_edge():
@@ -28,3 +28,14 @@ def test_settling_shifts_every_read_by_whole_periods():
 def test_bad_counts_fail(count, settle):
     with pytest.raises(ValueError):
         sample_times_ns(count, settle)
+
+
+def test_running_pause_falls_in_the_reset_half_after_the_read():
+    assert running_pause_ns(0) == 75
+    assert running_pause_ns(3) == 375
+    assert sample_times_ns(1)[0][0] < running_pause_ns(0) < 10 + 100
+
+
+def test_bad_edge_number_fails():
+    with pytest.raises(ValueError):
+        running_pause_ns(-1)

@@ -7,7 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 from offset_search import (FULL_SCALE, MeasurementError, Ngspice, bisect_trip, find_trip, level, majority,
-                           range_and_step, sar_search, scan_order, signed_code, trim_bits)
+                           range_and_step, sar_search, scan_order, signed_code, track_trip, trim_bits)
 
 
 # a comparator with a known trip point: Vtrip = offset + step * signed code
@@ -130,6 +130,41 @@ def test_find_trip_fails_without_a_trip_point():
         find_trip(lambda difference: 0, 0.0, 0.6e-3, 0.2, 0.05e-3)
 
 
+def counted(decide):
+    inputs = []
+
+    def wrapped(difference):
+        inputs.append(difference)
+        return decide(difference)
+
+    return wrapped, inputs
+
+
+@pytest.mark.parametrize("trip", [-56.4e-3, -0.43e-3, -0.07e-3, 0.0, 0.08e-3, 0.62e-3, 63.1e-3])
+def test_track_trip_finds_a_known_trip_point_either_side(trip):
+    found = track_trip(threshold(trip), 0.0, 0.1e-3, 0.2, 0.05e-3)
+    assert abs(found - trip) <= 0.025e-3
+
+
+def test_track_trip_takes_four_decisions_near_its_guess():
+    decide, inputs = counted(threshold(1.23e-3))
+    found = track_trip(decide, 1.2e-3, 0.1e-3, 0.2, 0.05e-3)
+    assert abs(found - 1.23e-3) <= 0.025e-3
+    assert len(inputs) == 4
+    assert inputs[:2] == [pytest.approx(1.1e-3), pytest.approx(1.3e-3)]
+
+
+def test_track_trip_fails_on_a_swapped_edge():
+    with pytest.raises(MeasurementError):
+        track_trip(lambda difference: int(difference < 1e-3), 0.0, 0.1e-3, 0.2, 0.05e-3)
+
+
+@pytest.mark.parametrize("level_everywhere", [0, 1])
+def test_track_trip_fails_without_a_trip_point(level_everywhere):
+    with pytest.raises(MeasurementError):
+        track_trip(lambda difference: level_everywhere, 0.0, 0.1e-3, 0.2, 0.05e-3)
+
+
 # range and step
 
 def linear_trips(offset=0.5e-3, step=1e-3):
@@ -222,6 +257,36 @@ def test_session_measures_a_known_rc_charge(tmp_path):
         session.command("alter v1 pulse = ( 0 2 0 1p 1p 1 2 )")
         session.tran("10n", "2u")
         assert session.measure("charged", "find v(out) at=1u") == pytest.approx(2 * (1 - math.exp(-1)), abs=4e-3)
+    finally:
+        session.close()
+
+
+def test_session_pauses_and_resumes_with_a_new_source_value(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK.replace("PULSE(0 1 0 1p 1p 1 2)", "DC 1").replace(".end", ".ic v(out)=0\n.end"))
+    session = Ngspice(deck, tmp_path)
+    try:
+        session.command("save v(out)")
+        session.run_until(1e-6, "10n 1m uic")
+        session.command("alter v1 dc = 0")
+        session.run_until(2e-6)
+        charged = session.measure("charged", "find v(out) at=1u")
+        left = session.measure("left", "find v(out) at=2u")
+        saved = {line.split()[0] for line in session.command("display") if " long" in line}
+        assert saved == {"out", "time", "charged", "left"}
+        assert charged == pytest.approx(1 - math.exp(-1), abs=2e-3)
+        assert left == pytest.approx(charged * math.exp(-1), abs=2e-3)
+    finally:
+        session.close()
+
+
+def test_session_fails_when_the_transient_ends_before_its_pause(tmp_path):
+    deck = tmp_path / "rc.sp"
+    deck.write_text(RC_DECK)
+    session = Ngspice(deck, tmp_path)
+    try:
+        with pytest.raises(MeasurementError):
+            session.run_until(5e-6, "10n 2u")
     finally:
         session.close()
 
