@@ -78,6 +78,8 @@ save v(vdd) v(vddl) v(vout) v(clk) v(ph) v(s1g) v(og) v(ogb) v(sw1) v(sw2) v(sw3
 * Values carried from one run to the next are kept as variables, since
 * each run makes a new plot.
 tran 0.5n 14.02u 0 0.5n
+* every saved node of the first and the last run, for review
+write pump_open_start.raw
 let first = (time gt 2u) * (time lt 2.15u)
 * the output well can peak above the stack top, so the higher one counts
 let top_peak_v = vecmax(v(xcore.top3)*first)
@@ -167,7 +169,7 @@ repeat 4
     break
   end
 end
-write pump_open.raw v(vout) v(og) v(xcore.top3) v(xcore.xu3.b) v(xcore.xout.well) i(vsupply) i(vres)
+write pump_open.raw
 shell python3 $ROOT/benches/well_kick.py pump_open.raw --well xcore.xout.well --vout vout --og og --reservoir vres --supply vsupply --after 2e-6
 let vout_v = late
 let vout_drift_mv = (late - before)*1e3
