@@ -34,18 +34,30 @@ $(BUILD)/save/top_save.spice: benches/top.sp benches/cal_fsm_cosim.spice $(wildc
 # folder, build/gds/work.CELL, and writes ../CELL.gds.
 MAGIC    ?= magic
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-LAYOUTS  := $(wildcard layout/*.tcl)
-GDS      := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(LAYOUTS))
+UNITS    := pump_unit1 pump_unit2 pump_unit3
+UNIT_GDS := $(patsubst %,$(BUILD)/gds/%.gds,$(UNITS))
+LAYOUTS  := $(filter-out layout/pump_unit.tcl,$(wildcard layout/*.tcl))
+GDS      := $(patsubst layout/%.tcl,$(BUILD)/gds/%.gds,$(LAYOUTS)) $(UNIT_GDS)
 
 layout: $(GDS)
 
-$(BUILD)/gds/%.gds: layout/%.tcl design/%.spice
+# $(call draw,ENVIRONMENT) runs the first prerequisite in Magic
+define draw
 	@test -f "$(MAGICRC)" || { echo "kit Magic setup not found under PDK_ROOT"; exit 1; }
 	rm -rf $(BUILD)/gds/work.$*
 	mkdir -p $(BUILD)/gds/work.$*
-	cd $(BUILD)/gds/work.$* && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 \
+	cd $(BUILD)/gds/work.$* && $(1) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > magic.log 2>&1 \
 		|| { cat magic.log; exit 1; }
 	@test -f $@ || { cat $(BUILD)/gds/work.$*/magic.log; echo "$< wrote no $@"; exit 1; }
+endef
+
+$(BUILD)/gds/%.gds: layout/%.tcl design/%.spice
+	$(call draw)
+
+# The pump units share one script, which takes the cell name from PUMP_UNIT
+# and the unit's sizes from its own table
+$(UNIT_GDS): $(BUILD)/gds/%.gds: layout/pump_unit.tcl design/%.spice
+	$(call draw,PUMP_UNIT=$*)
 
 # one PNG of each layout for the datasheet, committed
 plots: $(GDS)

@@ -196,6 +196,30 @@ link GATE [expr {([dict get $devices(xmp2) x2] + [dict get $devices(xmn1) x1]) /
 # links
 foreach net {TOP VOUT} { link $net }
 
+# substrate collector
+# The switched well forward-biases by 0.2 to 0.4 V on each transfer, so a p+
+# ring on VSS runs round it to collect the carriers that it injects. Its
+# bottom corners drop on metal2 to the VSS bus.
+set collector_gap 0.8
+set collector(left) [expr {$well_left - $collector_gap}]
+set collector(right) [expr {$well_right + $collector_gap}]
+set collector(bottom) [expr {-$collector_gap}]
+set collector(top) [expr {$well_top + $collector_gap}]
+proc collector_side {x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    sky130::mvsubconn_draw
+    sky130::mcon_draw
+}
+foreach y [list $collector(bottom) $collector(top)] {
+    collector_side [expr {$collector(left) - 0.2}] [expr {$y - 0.2}] [expr {$collector(right) + 0.2}] [expr {$y + 0.2}]
+}
+foreach x [list $collector(left) $collector(right)] {
+    collector_side [expr {$x - 0.2}] [expr {$collector(bottom) - 0.2}] [expr {$x + 0.2}] [expr {$collector(top) + 0.2}]
+    square via1 $x $collector(bottom) 0.13
+    rect metal2 [expr {$x - 0.15}] [expr {$bus_y(VSS,lower) - 0.25}] [expr {$x + 0.15}] [expr {$collector(bottom) + 0.22}]
+    square via2 $x $bus_y(VSS,lower) 0.14
+}
+
 # well capacitor
 # The MIM sits under the lower buses, below the switched well. Its top plate
 # is the well and its bottom plate VOUT, so it adds no capacitance from the
