@@ -197,9 +197,11 @@ link GATE [expr {([dict get $devices(xmp2) x2] + [dict get $devices(xmn1) x1]) /
 foreach net {TOP VOUT} { link $net }
 
 # substrate collector
-# The switched well forward-biases by 0.2 to 0.4 V on each transfer, so a p+
-# ring on VSS runs round it to collect the carriers that it injects. Its
-# bottom corners drop on metal2 to the VSS bus.
+# The switched well's junctions come forward on transfers, so a p+ ring on
+# VSS runs round the well to collect the carriers that they inject. Its
+# bottom corners drop on metal2 to the VSS bus. The ring sits 0.8 um off
+# the well, because its thick-oxide marker must stay 0.7 um clear of the
+# well clamp's on the left (hvi.2a).
 set collector_gap 0.8
 set collector(left) [expr {$well_left - $collector_gap}]
 set collector(right) [expr {$well_right + $collector_gap}]

@@ -91,15 +91,15 @@ The logic bench (benches/logic_bench.py) runs the state machine's own testbench 
 
 ## Layout
 
-The pump core and its driver are drawn in Magic from the kit's device generators, one Tcl script a cell in layout/ (`make layout` writes build/gds/CELL.gds). Each is DRC clean and matches its schematic in LVS, and every whole-circuit row simulates them extracted. The other blocks are still simulated as schematics with estimated wire loads.
+The pump core and its driver are drawn in Magic from the kit's device generators, one Tcl script a cell in layout/ (`make layout` writes build/gds/CELL.gds). The three pump units share layout/pump_unit.tcl, which draws the unit named in PUMP_UNIT with the sizes from the table at the top of the script. Every unit has a p+ substrate tap on VSS under its VSS rail and up its right edge. In pump_out a p+ ring on VSS runs round the switched well of the output switch. The well's junctions come forward on transfers (row output_well_forward, 0.233 to 0.301 V on the sign-off run of commit a533188), and the ring collects the carriers that they inject. Each cell is DRC clean and matches its schematic in LVS, and every whole-circuit row simulates them extracted. The other blocks are still simulated as schematics with estimated wire loads.
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
-| pump_unit1, pump_unit2, pump_unit3 | 6745.5 each | 368, 360, 364 |
-| pump_out | 1025.8 | 84 |
-| pump_driver | 5741.4 | 545 |
+| pump_unit1, pump_unit2, pump_unit3 | 6777.9 each | 368, 360, 364 |
+| pump_out | 1746.9 | 122 |
+| pump_driver | 6304.2 | 581 |
 
-Wiring is the total extracted capacitance of each cell from `signoff run signoff/lilheap_pump.toml --only drc,lvs,pex` on the commit that added this table. The plots in doc/layout/ are written by `make plots` from the built GDS.
+Wiring is the total extracted capacitance of each cell from `signoff run signoff/lilheap_pump.toml --only drc,lvs,pex` on the commit that last changed this table. The plots in doc/layout/ are written by `make plots` from the built GDS.
 
 ## Sign-off
 
