@@ -756,8 +756,10 @@ stack_top_peak, 5.416 V at ff_hot (limit 5.5 V)
    pump_open now writes a raw file, but its waveform has not been read at
    the peak, so the node and its cause are not named here yet.
 
-open_loop_vout, 5.432 V at ss_cold (limit 5.4 V)
-   The settled pump_open VOUT at 1.25 uA (signoff sim of commit 54768b9,
+open_loop_vout, 5.426 V at ss_cold (limit 5.4 V)
+   The settled pump_open VOUT at 1.25 uA (signoff sim of commit f45c516,
    extracted pump core and driver); the pump's strength at ss_cold sets
-   it (review R18). pump_open now writes a raw file, but its waveform has
+   it (review R18). It read 5.432 V before the substrate taps and the
+   collector ring round the output well, which add about 5 fF from the
+   output stage's nets to VSS. pump_open now writes a raw file, but its waveform has
    not been read.
