@@ -15,7 +15,7 @@ TEST_SOURCES  := tests/rtl/cal_fsm_tb.sv
 MODEL_SOURCES := model/lilheap_pump.sv model/lilheap_divider.sv model/lilheap_comparator.sv model/lilheap_model.sv
 LOGIC_BENCHES := $(RTL_TEST)/logic_tb.vvp $(RTL_TEST)/logic_reset_tb.vvp
 
-.PHONY: all cosim saves layout plots flow datasheet test test-python test-rtl crossings power-breakdown clean
+.PHONY: all cosim saves layout plots flow datasheet test test-python test-rtl crossings power-breakdown open-loop-curve clean
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 SAVES   := $(BUILD)/save/top_save.spice
@@ -161,5 +161,12 @@ power-breakdown: all
 	python3 benches/power_breakdown.py deck $(BUILD)/power/power_breakdown.sp
 	signoff sim benches/crossings.toml power_breakdown --corner tt --out $(BUILD)/power/run | tee $(BUILD)/power/summary.txt
 
+# The drawn pump free-running at 0, 1.25 and 5 uA at each sign-off corner,
+# the open-loop curve that the model's load shift is read against
+open-loop-curve: all
+	@mkdir -p $(BUILD)/open_loop
+	signoff sim signoff/lilheap_pump.toml pump_open --corner tt,ss_cold,ff_hot --at iload=0,1.25u,5u \
+		-j $(CROSSING_JOBS) --out $(BUILD)/open_loop/run | tee $(BUILD)/open_loop/summary.txt
+
 clean:
-	rm -rf $(COSIM) $(RTL_TEST) $(BUILD)/gds $(BUILD)/save $(BUILD)/logs $(BUILD)/crossings $(BUILD)/flow $(BUILD)/logic $(BUILD)/power
+	rm -rf $(COSIM) $(RTL_TEST) $(BUILD)/gds $(BUILD)/save $(BUILD)/logs $(BUILD)/crossings $(BUILD)/flow $(BUILD)/logic $(BUILD)/power $(BUILD)/open_loop
