@@ -14,8 +14,5 @@ XN3 in3 in2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.2
 XP4 CLK in3 VDDL VDDL sky130_fd_pr__pfet_01v8 W=4 L=0.15 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16 ; edges well under 1 ns into about 60 fF at ss_cold
 XN4 CLK in3 VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16 ; half the PMOS width for equal edges
 
-* estimated wire load
-Cwin1 in1 VSS 1f
-Cwclk CLK VSS 5f
 
 .ends clock_in

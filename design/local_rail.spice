@@ -91,7 +91,5 @@ XLD_S amp mirror VDDL VDDL sky130_fd_pr__pfet_01v8 W=0.84 L=2 nf=1 ad=0.24 as=0.
 XSH VSS amp VDDL VDDL sky130_fd_pr__pfet_01v8 W=8 L=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16 ; sinks the 17 to 22 uA of a 1.98 V supply idle, with the gate swing to spare at ss_cold
 XCOMP amp VSS sky130_fd_pr__cap_mim_m3_1 W=8 L=8 ; about 130 fF, which also holds the shunt open through a supply ramp
 
-* estimated wire load
-Cwvddl VDDL VSS 5f
 
 .ends local_rail

@@ -35,7 +35,5 @@ XC13B VSS VOUT sky130_fd_pr__cap_mim_m3_2 w=29.7 l=29.7
 XC14A VOUT VSS sky130_fd_pr__cap_mim_m3_1 w=29.7 l=29.7
 XC14B VSS VOUT sky130_fd_pr__cap_mim_m3_2 w=29.7 l=29.7
 
-* estimated wire load
-Cwire_vout VOUT VSS 20f
 
 .ends reservoir

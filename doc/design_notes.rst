@@ -647,8 +647,16 @@ Generator placement in Magic
 
 Gate contacts at L = 0.15 um with several fingers
    At that length the generator alternates gate contacts top and bottom,
-   so the driver's multi-finger logic gates are drawn as parallel
-   single-finger devices, which LVS merges.
+   so the multi-finger logic gates of the driver and the clock input are
+   drawn as parallel single-finger devices, which LVS merges.
+
+Stacked MIM footprints in the reservoir
+   Both MIM generators put the bottom plate's contact strip on the right.
+   Stacked on one footprint, the metal4 strip of the lower cap shorted to
+   the metal4 plate of the upper one, so the upper cap is flipped. The strip
+   must also stay 1.34 um from capm2 (cap2m.11, 1386 Magic errors on the
+   first drawing), so each capm2 sits 0.2 um left of its capm. The sizes
+   are those simulated.
 
 Wiring of the drawn driver
    The first drawing ran every driver net on its own full-width metal2

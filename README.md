@@ -52,7 +52,7 @@ The pump core (pump_unit1 to pump_unit3 and pump_out) and pump_driver are drawn,
 | Routed DRC violations of cal_fsm | 0 max | OpenROAD flow | 0 (flow's own corners) | | | met |
 | Setup / hold slack of cal_fsm, slow and fast, 5% derate (ns) | 0 min | OpenROAD flow | 19.03 / 0.25 (flow's own corners) | | | met |
 
-The drawn pump's own configuration (signoff/lilheap_pump.toml) holds the open-loop row on the pump alone, with every pump cell extracted, and checks DRC and LVS of the five drawn cells. Every unmet row is listed with its reason in signoff/pending, with the misses at the crossings. doc/crossings.rst gives every bench at the four crossings, on the schematic and on the drawn pump core and driver (make crossings on commit 54768b9).
+The drawn pump's own configuration (signoff/lilheap_pump.toml) holds the open-loop row on the pump alone, with every pump cell extracted, and checks DRC and LVS of the pump cells and of the local rail, clock input and reservoir drawn around them in its bench. Every unmet row is listed with its reason in signoff/pending, with the misses at the crossings. doc/crossings.rst gives every bench at the four crossings, on the schematic and on the drawn pump core and driver (make crossings on commit 54768b9).
 
 ## Blocks
 
@@ -91,7 +91,7 @@ The logic bench (benches/logic_bench.py) runs the state machine's own testbench 
 
 ## Layout
 
-The pump core and its driver are drawn in Magic from the kit's device generators, one Tcl script a cell in layout/ (`make layout` writes build/gds/CELL.gds). Each is DRC clean and matches its schematic in LVS, and every whole-circuit row simulates them extracted. The other blocks are still simulated as schematics with estimated wire loads.
+The pump core, its driver, the local rail, the clock input and the reservoir are drawn in Magic from the kit's device generators, one Tcl script a cell in layout/ (`make layout` writes build/gds/CELL.gds). Each is DRC clean and matches its schematic in LVS, and the benches simulate them extracted. The figures above were recorded before the rail, clock input and reservoir were drawn. The divider, comparator, calibration switches and logic input buffer are still simulated as schematics with estimated wire loads.
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
