@@ -764,8 +764,9 @@ stack_top_peak, 5.416 V at ff_hot (limit 5.5 V)
    pump_open now writes a raw file, but its waveform has not been read at
    the peak, so the node and its cause are not named here yet.
 
-open_loop_vout, 5.432 V at ss_cold (limit 5.4 V)
-   The settled pump_open VOUT at 1.25 uA (signoff sim of commit 54768b9,
-   extracted pump core and driver); the pump's strength at ss_cold sets
-   it (review R18). pump_open now writes a raw file, but its waveform has
+open_loop_vout, 5.438 V at ss_cold (limit 5.4 V)
+   The settled pump_open VOUT at 1.25 uA with every block of the bench
+   extracted (signoff sim of commit 214584c; 5.432 V at commit 54768b9
+   with the rail, clock input and reservoir as schematics); the pump's
+   strength at ss_cold sets it (review R18). pump_open now writes a raw file, but its waveform has
    not been read.
