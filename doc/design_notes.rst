@@ -647,8 +647,16 @@ Generator placement in Magic
 
 Gate contacts at L = 0.15 um with several fingers
    At that length the generator alternates gate contacts top and bottom,
-   so the driver's multi-finger logic gates are drawn as parallel
-   single-finger devices, which LVS merges.
+   so the multi-finger logic gates of the driver and the clock input are
+   drawn as parallel single-finger devices, which LVS merges.
+
+Stacked MIM footprints in the reservoir
+   Both MIM generators put the bottom plate's contact strip on the right.
+   Stacked on one footprint, the metal4 strip of the lower cap shorted to
+   the metal4 plate of the upper one, so the upper cap is flipped. The strip
+   must also stay 1.34 um from capm2 (cap2m.11, 1386 Magic errors on the
+   first drawing), so each capm2 sits 0.2 um left of its capm. The sizes
+   are those simulated.
 
 Wiring of the drawn driver
    The first drawing ran every driver net on its own full-width metal2
@@ -756,10 +764,9 @@ stack_top_peak, 5.416 V at ff_hot (limit 5.5 V)
    pump_open now writes a raw file, but its waveform has not been read at
    the peak, so the node and its cause are not named here yet.
 
-open_loop_vout, 5.426 V at ss_cold (limit 5.4 V)
-   The settled pump_open VOUT at 1.25 uA (signoff sim of commit f45c516,
-   extracted pump core and driver); the pump's strength at ss_cold sets
-   it (review R18). It read 5.432 V before the substrate taps and the
-   collector ring round the output well, which add about 5 fF from the
-   output stage's nets to VSS. pump_open now writes a raw file, but its waveform has
+open_loop_vout, 5.438 V at ss_cold (limit 5.4 V)
+   The settled pump_open VOUT at 1.25 uA with every block of the bench
+   extracted (signoff sim of commit 214584c; 5.432 V at commit 54768b9
+   with the rail, clock input and reservoir as schematics); the pump's
+   strength at ss_cold sets it (review R18). pump_open now writes a raw file, but its waveform has
    not been read.
