@@ -39,7 +39,7 @@ XMW4 TIE OGB TOP WELL sky130_fd_pr__pfet_g5v0d10v5 W=1 L=1 nf=1 ad=0.5 as=0.5 pd
 * supply ramp and the first transfers. A native NMOS diode from TOP keeps
 * the well within its own threshold of TOP there. It is off, with
 * its gate on its source, whenever the well is above TOP.
-XMWN TOP TOP WELL VSS sky130_fd_pr__nfet_05v0_nvt W=8 L=0.9 nf=1 ad=2.4 as=2.4 pd=16.6 ps=16.6 ; minimum native L; 8 um keeps the well within 0.4 V of TOP through the supply ramp at ss_cold against XCW (0.405 V at 4 um), its gate and drain on TOP are charged from VOUT
+XMWN TOP TOP WELL VSS sky130_fd_pr__nfet_05v0_nvt W=12 L=0.9 nf=1 ad=3.6 as=3.6 pd=24.6 ps=24.6 ; minimum native L; 12 um keeps the well within 0.4 V of TOP in the supply ramp at ss_cold with the doubled C2 (0.408 V at 8 um, 0.405 V at 4 um with the single C2), its gate and drain on TOP are charged from VOUT
 
 * level shifter from VOUT
 * A load sees the full VOUT of gate drive while a pull-down sees only VDD,

@@ -3,10 +3,11 @@
 
 * doubler
 * Every MIM is the same 28 um square so that one drawn unit tiles both
-* capacitors. C1 is two units and C2 one.
+* capacitors. C1 and C2 are two units each.
 XC1A A PH sky130_fd_pr__cap_mim_m3_1 W=28 L=28 ; C1, 3.2 pF with XC1B
 XC1B A PH sky130_fd_pr__cap_mim_m3_1 W=28 L=28
-XC2 TOP B sky130_fd_pr__cap_mim_m3_1 W=28 L=28 ; C2, 1.6 pF, sets the stack resistance against ripple
+XC2A TOP B sky130_fd_pr__cap_mim_m3_1 W=28 L=28 ; C2, 3.2 pF with XC2B, sets the stack's output resistance and the headroom at ss_cold
+XC2B TOP B sky130_fd_pr__cap_mim_m3_1 W=28 L=28
 * D1 refills C1 during the short transfer window, so it is wider than D2
 XD1 VDD VDD A VSS sky130_fd_pr__nfet_05v0_nvt W=60 L=1 nf=6 ad=18 as=18 pd=72 ps=72
 * D2 charges C2 over the long idle phase

@@ -31,7 +31,7 @@ proc device {name type w l nf x} {
 }
 
 # placement
-set x [device xmwn nfet_05v0_nvt 8 0.9 1 0]
+set x [device xmwn nfet_05v0_nvt 12 0.9 1 0]
 set well_left [expr {$x + 2.0}]
 set x [device xmw1 pfet_g5v0d10v5 8 0.5 2 $well_left]
 set x [device xmw2 pfet_g5v0d10v5 2 0.5 1 [expr {$x - 0.15}]]

@@ -12,7 +12,7 @@ set units {
 }
 
 # shared sizes, with the MIM units of C1 and C2
-set shared {d1_width 60 d1_fingers 6 d2_width 20 d2_fingers 2 cl_fingers 2 c1_units 2 c2_units 1}
+set shared {d1_width 60 d1_fingers 6 d2_width 20 d2_fingers 2 cl_fingers 2 c1_units 2 c2_units 2}
 
 set cell $env(PUMP_UNIT)
 if {![dict exists $units $cell]} {
