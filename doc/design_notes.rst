@@ -199,6 +199,34 @@ Charge drawn back from VOUT
    output switch would let the stack charge TOP3, but it brings back the
    top-D2 stress of R1 and was not tried. supply_power stays open.
 
+Headroom lost to the drawn pump
+   The drawn pump read 5.43 V of open-loop VOUT at ss_cold against 5.90 V
+   on the schematic. We ran pump_open at ss_cold on commit a59c806 with
+   copies of signoff/lilheap.toml that left out some of the layouts. With
+   only the driver extracted it read 6.35 V, and with only the core
+   extracted 4.57 V. The extracted driver's chain is slower, and its
+   transfer window (SW high) grows from about 10 to 20 ns. The extracted
+   core's S2 gates are slower too, so the C2 bottoms still trail their
+   BASE by 0.1 to 0.4 V when the window ends. The window cannot simply
+   grow, because its end sets the sequence margin (10.1 ns in that run).
+   So C2 is now two MIM units in every doubler. That halves the stack's
+   output resistance, and a transfer moves more charge in the same window.
+   On the tree of commit 19c193f the schematic went from 5.90 to 6.22 V
+   and the extracted pump from 5.43 to 5.76 V at ss_cold. At ss, 1.62 V,
+   -20 C with the passives low it went from 5.07 to 5.46 V, and at 5 uA
+   and ss_cold to 5.21 V. Each transfer now carries more charge, so there
+   are fewer transfers. Supply power at tt fell from 60.5 to 53.5 uW, and
+   ripple at ff_hot rose from 36 to 42 mV. The first transfer after a long
+   skip now peaks 5.462 V at ff_hot against 5.416 V before. These are
+   signoff sim runs of pump_open and top on that tree, with the rail,
+   clock input and reservoir still as schematics.
+
+Well forward in the supply ramp
+   With the doubled C2, TOP3 stepped up at 0.97 us in the supply ramp at
+   ss_cold while the well lagged behind XCW, and output_well_forward read
+   0.408 V (top at ss_cold, tree of commit 19c193f with the doubled C2).
+   The well clamp XMWN is 12 um in place of 8 um.
+
 Comparator and rail
 -------------------
 

@@ -17,8 +17,9 @@ revision, with the pump core and driver drawn and extracted, at the
 sign-off corners and the crossings; their figures are from signoff sim runs
 of the fourth revision with the pump core and driver extracted, as each
 entry says, and doc/crossings.rst gives its crossings. R18, R21 and R24
-belong to the pump's headroom and layout, are listed in signoff/pending,
-and are not in this table yet.
+came from the same reading and belong to the pump's headroom and layout;
+their figures are from signoff sim runs with every block of the pump's
+bench drawn and extracted, as each entry says.
 
 .. list-table::
    :header-rows: 1
@@ -288,6 +289,22 @@ and are not in this table yet.
        at ff_hot 2.006 V, now on a driver device at 21.5 us when VDDL
        rises at READY (R22), not at the CLK edge. The crossings with VDD
        at 1.98 V are in doc/crossings.rst.
+   * - R21
+     - layout/pump_driver.tcl packed channel tracks and metal4 spines in a
+       loop at run time, a router in all but name. The three unit scripts
+       were copies that differed in about 20 lines, and only the
+       generator's rings and one narrow substrate strip a unit surrounded
+       the pump, with no p+ collector round the output switch's well.
+     - blocks the layout rule; degrades margin in silicon
+     - The driver script places its devices and draws every wire at fixed
+       coordinates, its positions first taken from the earlier script
+       (same geometry). One script, layout/pump_unit.tcl, draws the three
+       units from a table of their sizes, with a p+ substrate tap on VSS
+       along each unit. A p+ ring on VSS runs round the switched well in
+       pump_out.
+     - DRC and LVS of the eight drawn cells in signoff/lilheap_pump.toml.
+       The planted S2 width slip, now an entry of the unit script's table,
+       fails LVS of pump_unit2.
    * - R22
      - The three-NMOS bleed held VDDL only 7.2 mV under VDD at ss, 1.98 V,
        -20 C with the passives high, and 2.114 V reached a driver device.
