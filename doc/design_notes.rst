@@ -352,8 +352,9 @@ Clamp off under the domain's heaviest draw
       30 to 86 mV under VDD, and open-loop VOUT at ss_cold read 5.385 V
       with 5.5 kohm. Not kept.
 
-   The feed stays at about 6.9 kohm and the level at 1.855 V (6 strips
-   over 11): with 10 over 19 and the 6.9 kohm feed, ngspice's operating
+   The feed stayed at about 6.9 kohm and the level at 1.855 V (6 strips
+   over 11) until the doubled C2 gave the pump headroom to spare (see
+   Sequence margin against headroom, below): with 10 over 19 and the 6.9 kohm feed, ngspice's operating
    point in pump_open at ss_cold put the string's nodes at thousands of
    volts and VDDL at -1.09 V, and the run went on from there. The shunt
    is 8 um wide and the amplifier's tail carries a MIM unit. The 24 uA
@@ -365,6 +366,23 @@ Clamp off under the domain's heaviest draw
    The idle shunt current at 1.98 V is 18 to 22 uA; at 1.8 V and below the
    clamp is off and costs only its string and amplifier, about 0.9 uA.
 
+Sequence margin against headroom
+   With the doubled C2 the drawn pump read 5.741 V at ss_cold, but its last
+   pump edge came 9.69 ns before the next rising CLK edge (pump_open in
+   signoff/lilheap_pump.toml, commit 31f3745), under the 10 ns of the
+   pump_sequence_margin row. The chain runs on VDDL, which sags about
+   145 mV under VDD at ss_cold while the pump transfers every cycle. We ran
+   pump_open at ss_cold on that commit with the rail as a schematic and
+   three feeds. With 6.9 kohm it read 5.744 V and 9.56 ns. With 4.6 kohm it
+   read 5.616 V and 13.7 ns, with VDDL 110 mV under VDD at most. With
+   3.3 kohm it read 5.529 V and 15.8 ns, but ngspice's operating point put
+   VDDL at 21.6 V before the clock started, so that run is not a design
+   point. The feed is now about 4.6 kohm (W = 1.41 um, L = 3.07 um). This
+   also keeps the shunt conducting under the domain's heaviest draw,
+   which the release at READY needs (Clamp off under the domain's
+   heaviest draw, attempt 3).
+
+Operating points off the rails
 Operating points off the rails
    Decks that start from an operating point rather than from zero can
    land, after ngspice's gmin stepping, on a solution far outside the
