@@ -33,8 +33,11 @@ cwgo go 0 5f
 
 * The comparator is not simulated here, to keep the settling runs short.
 * Its clock pin and its average draw from VDDL at 10 MHz stand in its place.
+* A draw of 4 uA read 55 mV over the transistor comparator at ss_cold,
+* because VDDL then sags further and the driver's window grows; the
+* comparator draws about 1 uA there (VDDL drop, 94 against 108 mV).
 ccmpclk clk 0 15f
-icmp vddl 0 4u
+icmp vddl 0 1u
 
 xdrv vdd vddl 0 clk go ph s1g sw1 sw2 sw3 og ogb pump_driver
 xcore vdd 0 ph s1g sw1 sw2 sw3 og ogb vout pump_core
