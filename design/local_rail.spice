@@ -5,7 +5,7 @@
 * series resistor
 * Low enough that the domain current at ss_cold drops VDDL by only tens of
 * mV, so the driver and comparator timing do not follow the pump activity.
-XR VDD VDDL VSS sky130_fd_pr__res_xhigh_po W=1.41 L=3.07 ; about 4.6 kohm, so VDDL stays up and the driver's chain fast at ss_cold, and the shunt still conducts under the domain's heaviest draw at 1.98 V
+XR VDD VDDL VSS sky130_fd_pr__res_xhigh_po W=1.41 L=4.6 ; about 6.9 kohm; 4.6 kohm kept the pump's sequence margin at ss_cold but cost 4 uW of supply power at tt and raised the 1.8 V stress at 1.98 V and -20 C
 
 * decoupling
 XC1 VDDL VSS sky130_fd_pr__cap_mim_m3_1 W=30 L=30 ; about 1.8 pF each

@@ -377,10 +377,17 @@ Sequence margin against headroom
    read 5.616 V and 13.7 ns, with VDDL 110 mV under VDD at most. With
    3.3 kohm it read 5.529 V and 15.8 ns, but ngspice's operating point put
    VDDL at 21.6 V before the clock started, so that run is not a design
-   point. The feed is now about 4.6 kohm (W = 1.41 um, L = 3.07 um). This
-   also keeps the shunt conducting under the domain's heaviest draw,
-   which the release at READY needs (Clamp off under the domain's
-   heaviest draw, attempt 3).
+   point.
+
+   The 4.6 kohm feed was then drawn and run whole (commit 56c2c5a, every
+   block of the pump extracted). The pump read 13.9 ns, but supply power at
+   tt rose from about 54 to 57.99 uW, because the shorter window moves less
+   charge a transfer. The 1.8 V stress at ff_hot fell from 2.0025 to
+   1.9816 V, but at ss, 1.98 V, -20 C with the passives high it rose from
+   2.019 to 2.0315 V (make crossings on commit a097051, top only). The feed
+   went back to 6.9 kohm. The comparator's stand-in in pump_open now
+   draws 1 uA, as the transistor comparator does (see pump_open's deck),
+   which lifts VDDL and shortens the sequence there too.
 
 Operating points off the rails
 Operating points off the rails

@@ -185,11 +185,7 @@ link amp [expr {([dict get $devices(XLD_S) right] + [dict get $devices(XSH) left
 # The 17 strips are alike and evenly spaced, with their rings overlapping,
 # and fold into one string. Metal1 rails join the rings top and bottom.
 set strip_bottom [expr {$row_bottom + 45.645}]
-# The feed's lower contact stays over the string's first fold, so its top
-# contact, and VDD with it, moves with its length.
-set feed_length 3.07
-set feed_centre [expr {$row_bottom + 3.39 + $feed_length / 2.0}]
-place XR sky130_fd_pr__res_xhigh_po_1p41 1.27 $feed_centre w 1.41 l $feed_length viagb 100
+place XR sky130_fd_pr__res_xhigh_po_1p41 1.27 [expr {$row_bottom + 4.945}] w 1.41 l 4.6 viagb 100
 set strips {XSU1 XSU2 XSU3 XSU4 XSU5 XSU6 XSL1 XSL2 XSL3 XSL4 XSL5 XSL6 XSL7 XSL8 XSL9 XSL10 XSL11}
 set index 0
 foreach name $strips {
@@ -219,7 +215,7 @@ stub VSS lower $last $row_bottom
 stub SENSE upper [expr {([lindex $strip_x 5] + [lindex $strip_x 6]) / 2.0}] $low
 
 # VDD at the top of the feed
-set vdd_y [expr {$feed_centre + $feed_length / 2.0 + 1.555}]
+set vdd_y [expr {$row_bottom + 8.8}]
 via via1 1.27 $vdd_y
 rect metal2 1.0 $vdd_y 1.54 [expr {$vdd_y + 1.5}]
 
