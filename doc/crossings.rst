@@ -598,3 +598,86 @@ Comparator, divider, clock and logic inputs
 comparator_decide and comparator_trim_step at ss_hv_cold are the listed
 misses of signoff/pending; the second reads the SR latch's q kicked below
 VSS, not the rail.
+
+Fifth revision, doubled C2 with a 4.6 kohm rail feed (not kept)
+----------------------------------------------------------------
+
+With C2 of two MIM units in every doubler, the 12 um well clamp and a
+rail feed of about 4.6 kohm, every block of the pump's bench drawn and
+extracted, ``make crossings`` was started on commit a097051 and stopped
+after the first six runs, once the feed had been judged (design notes,
+Sequence margin against headroom). The feed went back to about 6.9 kohm.
+These figures belong to that trial, not to the final circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - top: VOUT mean (V)
+     - 4.90 to 5.10
+     - 5.014
+     - 4.998
+     - not run
+     - 5.002
+   * - top: ripple (mV)
+     - 80
+     - 33.6
+     - 31.5
+     - not run
+     - 34.0
+   * - top: enable to ready (us)
+     - 40
+     - 19.65
+     - 24.45
+     - not run
+     - 20.15
+   * - top: stress, 5 V MOS (V)
+     - 5.5
+     - 5.241
+     - 5.270
+     - not run
+     - 5.199
+   * - top: stress, 1.8 V MOS (V)
+     - 1.98
+     - 2.0315 (missed)
+     - 1.656
+     - not run
+     - 2.0048 (missed)
+   * - top: output well forward (V)
+     - 0.4
+     - 0.394
+     - 0.286
+     - not run
+     - 0.304
+   * - top: sequence margin (ns)
+     - 10
+     - 30.8
+     - 27.0
+     - not run
+     - 34.4
+   * - pump_open: open-loop VOUT at 1.25 uA (V)
+     - 5.4
+     - 6.701
+     - 5.543
+     - 5.297 (missed)
+     - not run
+   * - pump_open: sequence margin (ns)
+     - 10
+     - 30.3
+     - 27.4
+     - 16.5
+     - not run
+   * - pump_open: stack top after a 2 us skip (V)
+     - 5.5
+     - 5.421
+     - 5.372
+     - 5.349
+     - not run
+
+Every top run also missed supply power, which is judged at tt alone
+(80.2, 65.7 and 82.3 uW). The other benches were not run.
