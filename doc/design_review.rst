@@ -264,6 +264,26 @@ bench drawn and extracted, as each entry says.
        still open in signoff/pending. The output well capacitor, the
        wider XMW1 and the driver's latch loads of R20 cost about 3.4 uW
        of it.
+   * - R18
+     - The drawn pump read 5.461 V settled at ss_cold, 61 mV over its row,
+       and about 5.1 V was expected at ss, 1.62 V, -20 C with the
+       passives low. In pump_open the last pump edge came 8.94 ns before
+       the next rising CLK edge, pump_open saved no waveforms, and its
+       comparator was an ideal 4 uA sink.
+     - blocks open_loop_vout, enable_to_ready
+     - C2 is two MIM units in every doubler, which halves the stack's
+       output resistance (design notes, Headroom lost to the drawn pump).
+       pump_open writes every saved node of its first and last runs. The
+       comparator's stand-in draws 1 uA from VDDL: one run at ss_cold with
+       the transistor comparator in its place read 5.558 V against 5.555 V
+       with the stand-in (4 uA read 55 mV higher, commit a097051). Project
+       rows pump_sequence_margin (10 ns, both configurations) and
+       open_loop_headroom (5.6 V at ss_cold, drawn pump).
+     - pump_open in signoff/lilheap_pump.toml at ss_cold, every block of
+       the bench extracted: 5.671 V settled (5.653 V at the lowest point
+       of the last microsecond) and a sequence margin of 12.07 ns
+       (signoff sim of commit d9c8cb6). Whole-circuit and crossing runs
+       are in doc/crossings.rst and signoff/pending.
    * - R19
      - The state machine in d_cosim drew nothing from VDDL, although its
        clock runs through calibration and the whole ramp.
@@ -339,3 +359,12 @@ bench drawn and extracted, as each entry says.
        (1 mV, ten samples at each corner): 0.92 mV at ss_cold, 1.27 mV at
        tt and 1.31 mV at ff_hot (comparator_cal, signoff sim of commit
        00ef7f0), listed in signoff/pending with its three attempts.
+   * - R24
+     - A whole-circuit run at ss_cold, regulated at 1 uA, settled at
+       4.784 V with the load stepped to 5 uA, the pump transferring on
+       every cycle.
+     - blocks the stretch row model_load_shift; degrades margin
+     - The doubled C2 of R18. The open-loop curve at 0, 1.25 and 5 uA at
+       each corner comes from make open-loop-curve.
+     - make open-loop-curve (pump_open in signoff/lilheap_pump.toml,
+       every block extracted), and the model's load-shift stretch row.
