@@ -757,6 +757,21 @@ Pump refill between transfers
    lines and a refill fraction per idle cycle fitted from the short-idle
    transfer, which comes out under 1% at every corner.
 
+Open-loop curve of the drawn pump
+   make open-loop-curve runs pump_open free-running with every block of
+   its bench extracted. On commit d9c8cb6 it settled at these VOUT (V):
+
+   ========  ======  =======  ======
+   Load      tt      ss_cold  ff_hot
+   ========  ======  =======  ======
+   0         6.330   5.848    6.809
+   1.25 uA   6.106   5.671    6.543
+   5 uA      5.363   5.083    5.709
+   ========  ======  =======  ======
+
+   The drop from 1.25 to 5 uA gives an output resistance of about
+   157 kohm at ss_cold and 198 kohm at tt.
+
 Open-loop curve from held-VOUT runs
    A settled pump_open run costs several restarts at each load. The model
    bench holds VOUT at four levels instead and measures the pump's current

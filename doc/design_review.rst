@@ -366,5 +366,7 @@ bench drawn and extracted, as each entry says.
      - blocks the stretch row model_load_shift; degrades margin
      - The doubled C2 of R18. The open-loop curve at 0, 1.25 and 5 uA at
        each corner comes from make open-loop-curve.
-     - make open-loop-curve (pump_open in signoff/lilheap_pump.toml,
-       every block extracted), and the model's load-shift stretch row.
+     - make open-loop-curve on commit d9c8cb6 (pump_open in
+       signoff/lilheap_pump.toml, every block extracted): 5.083 V settled
+       at 5 uA and ss_cold, so the loop has 83 mV to hold 5.0 V there.
+       The model's load-shift stretch row is in signoff/pending.
