@@ -681,3 +681,111 @@ These figures belong to that trial, not to the final circuit.
 
 Every top run also missed supply power, which is judged at tt alone
 (80.2, 65.7 and 82.3 uW). The other benches were not run.
+
+Fifth revision, doubled C2, every block of the pump drawn
+---------------------------------------------------------
+
+Figures from ``make crossings CROSSING_BENCHES="top pump_open"`` on commit
+d9c8cb6: C2 of two MIM units in every doubler, the 12 um well clamp, the
+6.9 kohm rail feed, and the pump core, driver, rail, clock input and
+reservoir extracted from their layouts. Only the whole circuit and the
+open-loop pump ran. Every top run exits 1 because supply power, which is
+judged at tt alone, is over 55 uW at every crossing, and two also miss the
+1.8 V stress. The block benches were not rerun (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - ss_hv_cold
+     - ff_lv_hot
+     - ss_cold_low_rc
+     - ff_hot_high_rc
+   * - top: regulates
+     - 1
+     - 1
+     - 1
+     - 1
+     - 1
+   * - top: VOUT mean (V)
+     - 4.90 to 5.10
+     - 5.017
+     - 4.999
+     - 5.009
+     - 5.002
+   * - top: ripple (mV)
+     - 80
+     - 35.3
+     - 32.1
+     - 33.5
+     - 34.1
+   * - top: enable to ready (us)
+     - 40
+     - 17.75
+     - 22.45
+     - 23.15
+     - 18.55
+   * - top: stress, 5 V MOS (V)
+     - 5.5
+     - 5.244
+     - 5.258
+     - 5.215
+     - 5.198
+   * - top: stress, 1.8 V MOS (V)
+     - 1.98
+     - 2.0231 (missed)
+     - 1.652
+     - 1.715
+     - 1.9863 (missed)
+   * - top: supply power (uW), judged at tt only
+     - 55
+     - 64.5
+     - 62.6
+     - 75.3
+     - 66.6
+   * - top: output well forward (V)
+     - 0.4
+     - 0.393
+     - 0.284
+     - 0.385
+     - 0.302
+   * - top: well above VOUT after READY (V)
+     - 0.2
+     - 0.060
+     - 0.072
+     - 0.080
+     - 0.067
+   * - top: sequence margin (ns)
+     - 10
+     - 29.4
+     - 25.2
+     - 10.6
+     - 33.4
+   * - pump_open: open-loop VOUT at 1.25 uA (V)
+     - 5.4
+     - 6.711
+     - 5.610
+     - 5.377 (missed)
+     - 6.829
+   * - pump_open: sequence margin (ns)
+     - 10
+     - 30.0
+     - 26.5
+     - 14.4
+     - 33.8
+   * - pump_open: stack top after a 2 us skip (V)
+     - 5.5
+     - 5.421
+     - 5.372
+     - 5.360
+     - 5.473
+
+Enable to ready keeps at least 42% of its margin at every crossing, where
+the fourth revision took 35.35 us at ss_cold_low_rc. The open-loop VOUT at
+the low supply with the passives low rose from 5.069 to 5.377 V, 23 mV
+short of the 5.4 V that review R18 aims at there. The 1.8 V stress at
+READY (review R22) reads 2.0231 V at ss_hv_cold and 1.9863 V at
+ff_hot_high_rc, against 2.019 and 1.991 V in the fourth revision. The
+stack top after a long skip is highest at ff_hot_high_rc, 27 mV under
+its limit.

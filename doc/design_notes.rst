@@ -825,16 +825,20 @@ comparator_trim_step, 1.9611 V at ff_hot (limit 1.98 V)
    its cause are not named here yet. At the crossing ss_hv_cold the same
    bench misses (1.9958 V, on the list of pending items).
 
-stack_top_peak, 5.416 V at ff_hot (limit 5.5 V)
+stack_top_peak, 5.462 V at ff_hot (limit 5.5 V)
    The higher of TOP3 and the output well on the first transfer after a
-   2 us skip, read by pump_open's own measure (signoff sim of commit
-   54768b9, extracted pump core and driver; 5.441 V at ff_hot_high_rc).
-   pump_open now writes a raw file, but its waveform has not been read at
-   the peak, so the node and its cause are not named here yet.
+   2 us skip (pump_open, signoff sim of commit d9c8cb6, every block
+   extracted). Read in pump_open_start.raw of a run on the tree of commit
+   19c193f with the doubled C2 (5.4620 V): the peak is on TOP3 at
+   2.062 us, within the first 9 ns of the transfer, while the output
+   switch carries the stack's charge into VOUT (5.24 to 5.29 V). The well
+   peaks lower, at 5.363 V. With the doubled C2 the switch carries more
+   current, and TOP3 sits about 0.15 to 0.2 V over VOUT while it does.
+   The row is met by 38 mV.
 
-open_loop_vout, 5.438 V at ss_cold (limit 5.4 V)
-   The settled pump_open VOUT at 1.25 uA with every block of the bench
-   extracted (signoff sim of commit 214584c; 5.432 V at commit 54768b9
-   with the rail, clock input and reservoir as schematics); the pump's
-   strength at ss_cold sets it (review R18). pump_open now writes a raw file, but its waveform has
-   not been read.
+open_loop_headroom, 5.671 V at ss_cold (limit 5.6 V)
+   The settled pump_open VOUT at 1.25 uA in signoff/lilheap_pump.toml,
+   every block extracted (signoff sim of commit d9c8cb6). Over the last
+   microsecond of the run VOUT dips to 5.653 V inside each transfer,
+   when the output switch closes ahead of S2 and draws TOP3 up from
+   VOUT. That is still 53 mV over the row.

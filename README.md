@@ -58,7 +58,7 @@ The drawn pump's own configuration (signoff/lilheap_pump.toml) holds the open-lo
 
 | Block | Ports | Contents |
 |---|---|---|
-| pump_unit1, pump_unit2, pump_unit3 | VDD VSS PH S1G SW BASE TOP | C1 (two 28 um MIM units) and C2 (one), native diodes D1 and D2, S1, S2 and its active-load inverter; one leaf cell a sizing, and unit 3 has a native clamp on its C2 bottom |
+| pump_unit1, pump_unit2, pump_unit3 | VDD VSS PH S1G SW BASE TOP | C1 and C2 (two 28 um MIM units each), native diodes D1 and D2, S1, S2 and its active-load inverter; one leaf cell a sizing, and unit 3 has a native clamp on its C2 bottom |
 | pump_out | TOP VOUT OG OGB VSS | output PMOS, its well switch, transfer tie, native clamp and a 0.4 pF MIM from the well to VOUT, and the level shifter from VOUT |
 | pump_core | VDD VSS PH S1G SW1 SW2 SW3 OG OGB VOUT | the three units and one pump_out |
 | pump_driver | VDD VDDL VSS CLK GO PH S1G SW1 SW2 SW3 OG OGB | decision latch, a chain of current-starved inverters that times the sequence, 5 V output stages |
