@@ -95,11 +95,14 @@ The pump core, its driver, the local rail, the clock input and the reservoir are
 
 | Cell | Area (um2) | Wiring (fF) |
 |---|---|---|
-| pump_unit1, pump_unit2, pump_unit3 | 6777.9 each | 368, 360, 364 |
-| pump_out | 1746.9 | 122 |
+| pump_unit1, pump_unit2, pump_unit3 | 8697.9 each | 460, 452, 456 |
+| pump_out | 1910.8 | 126 |
 | pump_driver | 6304.2 | 581 |
+| local_rail | 20022 | 431 |
+| clock_in | 441.9 | 33 |
+| reservoir | 17822 | 2344 |
 
-Wiring is the total extracted capacitance of each cell from `signoff run signoff/lilheap_pump.toml --only drc,lvs,pex` on the commit that last changed this table. The plots in doc/layout/ are written by `make plots` from the built GDS.
+Wiring is the total extracted capacitance of each cell, from the pump configuration's sign-off run that `.ci/run` made on a clean clone of commit 477b147. The plots in doc/layout/ are written by `make plots` from the built GDS.
 
 ## Sign-off
 
