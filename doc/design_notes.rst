@@ -225,7 +225,10 @@ Well forward in the supply ramp
    With the doubled C2, TOP3 stepped up at 0.97 us in the supply ramp at
    ss_cold while the well lagged behind XCW, and output_well_forward read
    0.408 V (top at ss_cold, tree of commit 19c193f with the doubled C2).
-   The well clamp XMWN is 12 um in place of 8 um.
+   The well clamp XMWN is 12 um in place of 8 um, and the row reads
+   0.391 V at ss_cold on the clean-clone CI run of commit 477b147. Its
+   gate and drain on TOP add to the charge each transfer draws from VOUT,
+   about 1 uW of supply power at tt.
 
 Comparator and rail
 -------------------
