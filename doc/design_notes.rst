@@ -228,7 +228,7 @@ Well forward in the supply ramp
    The well clamp XMWN is 12 um in place of 8 um, and the row reads
    0.391 V at ss_cold on the clean-clone CI run of commit 477b147. Its
    gate and drain on TOP add to the charge each transfer draws from VOUT,
-   about 1 uW of supply power at tt.
+   an estimated 1 uW of supply power at tt, scaled from the 4 to 8 um step.
 
 Comparator and rail
 -------------------
