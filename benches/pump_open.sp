@@ -35,7 +35,8 @@ cwgo go 0 5f
 * Its clock pin and its average draw from VDDL at 10 MHz stand in its place.
 * A draw of 4 uA read 55 mV over the transistor comparator at ss_cold,
 * because VDDL then sags further and the driver's window grows; the
-* comparator draws about 1 uA there (VDDL drop, 94 against 108 mV).
+* comparator draws about 1 uA there (VDDL drop, 94 against 108 mV, in a
+* run with a 4.6 kohm rail feed).
 ccmpclk clk 0 15f
 icmp vddl 0 1u
 

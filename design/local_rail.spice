@@ -3,8 +3,8 @@
 .subckt local_rail VDD VDDL VSS VREF
 
 * series resistor
-* Low enough that the domain current at ss_cold drops VDDL by only tens of
-* mV, so the driver and comparator timing do not follow the pump activity.
+* At ss_cold the domain current drops VDDL about 14 mV idle and up to about
+* 124 mV while the pump transfers every cycle (pump_open, commit d9c8cb6).
 XR VDD VDDL VSS sky130_fd_pr__res_xhigh_po W=1.41 L=4.6 ; about 6.9 kohm; 4.6 kohm kept the pump's sequence margin at ss_cold but cost 4 uW of supply power at tt and raised the 1.8 V stress at 1.98 V and -20 C
 
 * decoupling

@@ -276,7 +276,8 @@ bench drawn and extracted, as each entry says.
        pump_open writes every saved node of its first and last runs. The
        comparator's stand-in draws 1 uA from VDDL: one run at ss_cold with
        the transistor comparator in its place read 5.558 V against 5.555 V
-       with the stand-in (4 uA read 55 mV higher, commit a097051). Project
+       with the stand-in (4 uA read 55 mV higher, commit a097051, with the
+       4.6 kohm rail feed that was not kept; not rerun with the 6.9 kohm feed). Project
        rows pump_sequence_margin (10 ns, both configurations) and
        open_loop_headroom (5.6 V at ss_cold, drawn pump).
      - pump_open in signoff/lilheap_pump.toml at ss_cold, every block of
