@@ -54,9 +54,13 @@ PORTS = [
     ("CLKIN", "input", "10 MHz clock at VDD levels"),
     ("VREF", "input", "1.2 V reference, also the comparator's calibration input"),
     ("EN", "input", "enable, starts calibration and then the pump"),
-    ("RST_N", "input", "reset, active low"),
+    ("RST_N", "input", "reset, active low. The state registers power up unknown, so hold RST_N low until VDD "
+     "and CLKIN are up, or else hold EN low until then and for two CLKIN cycles after, because EN passes a "
+     "one-stage synchroniser"),
     ("VOUT", "output", "5.00 V bias for the MEMS element, 50 pF on-chip reservoir"),
-    ("READY", "output", "high (about 80 mV below VDD) once VOUT first reaches the regulation point after calibration"),
+    ("READY", "output", "high once VOUT first reaches the regulation point after calibration; its high level is "
+     "VDDL, the local rail of the 1.8 V devices, which sits below VDD and is clamped near 17/11 of VREF (1.855 V) "
+     "when VDD is above that"),
 ]
 
 CONDITIONS = [
@@ -510,7 +514,10 @@ def write_datasheet(arguments):
         "A three-stage switched Cockcroft-Walton pump charges a 50 pF on-chip reservoir, and a StrongARM comparator "
         "compares VOUT/4.17 from a resistive divider with the 1.2 V reference once a clock cycle and skips pump "
         "transfers while VOUT is high. At enable, a successive-approximation search trims the comparator's offset "
-        "before the pump starts, and READY is asserted once VOUT first reaches the regulation point.",
+        "before the pump starts, and READY is asserted once VOUT first reaches the regulation point. A restart "
+        "after VDD has been removed must begin with VOUT discharged: while VDD is low with VREF present, the "
+        "tap clamp holds the divider's tap, which the comparator reads, at ground, and after VDD returns the tap "
+        "recovers only through the divider, so the loop reads VOUT low.",
         "",
         "## Ports",
         "",

@@ -371,3 +371,10 @@ bench drawn and extracted, as each entry says.
        signoff/lilheap_pump.toml, every block extracted): 5.083 V settled
        at 5 uA and ss_cold, so the loop has 83 mV to hold 5.0 V there.
        The model's load-shift stretch row is in signoff/pending.
+   * - R25
+     - The datasheet put READY's high level near VDD, set no power-up
+       condition on RST_N or EN, and was silent on restarting with VOUT
+       charged.
+     - misleads integration
+     - Datasheet: READY at VDDL, the power-up hold, restart discharged.
+     - Words only; no run.
