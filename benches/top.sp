@@ -39,9 +39,15 @@ Cready ready 0 20f
 
 .ic v(vout)=0
 .option method=gear
+
+* run length
+* The run ends 42 us after EN, so the 15 us regulation window of the figures
+* still follows a READY as late as 27 us after EN. Leave trtol at the 1 that
+* ngspice sets once XSPICE bridges are present: the default of 7 halves the
+* time points but reads the output switch's gate undershoot 38 mV short.
 .control
 set num_threads=1
-tran 0.5n 58u 0 4n uic
+tran 0.5n 44u 0 4n uic
 write top.raw
 .endc
 .end

@@ -695,6 +695,40 @@ Saved record size
    whole-circuit record was 2.1 GB. The bench now saves only the nets that
    its figures and the stress scan read, listed by benches/save_list.py.
 
+Whole-circuit run at its time-out
+   With every block of the pump's bench extracted, the whole-circuit run
+   of 58 us took 59, 73 and 46 minutes at tt, ss_cold and ff_hot on the
+   clean-clone CI run of commit 477b147, and on a second clean clone, of
+   commit 561c9f0 on a busier host, tt and ss_cold passed the 75-minute
+   time-out. The run had room for a READY at the 40 us limit and 15 us of
+   regulation after it. It now ends 42 us after EN, which still leaves the
+   15 us window behind a READY 27 us after EN (the latest seen is 23.15 us,
+   at ss, 1.62 V, -20 C with the passives low). The cut is the last 19.8%
+   of the 171,798 time points of the 58 us run at tt (signoff sim on this
+   tree, 64 minutes alone). Read from that record cut at 44 us, the figures
+   at tt barely move: supply power 55.570 uW, ripple 31.14 mV and VOUT mean
+   5.0018 V over the earlier window, and the 5 V stress 5.2126 V against
+   5.2132 V, the same transfer peak a few transfers earlier. The extremes of
+   start-up are untouched. The time-out is now 100 minutes.
+
+   ngspice lowers trtol from 7 to 1 for the whole circuit once XSPICE
+   bridges are present, and every block bench runs at 7. Setting xtrtol=7
+   halved the time points (9,906 against 18,853 over the first 8 us at tt)
+   and the 44 us run at tt took 25.5 minutes, but the output switch's gate
+   undershoot at each transfer was then stepped at 0.15 ns instead of
+   0.025 ns, and xout.x7's worst pair read 5.1743 V against 5.2126 V. The
+   bench keeps trtol at 1. KLU saved 6% over the same 8 us and was not
+   taken.
+
+   The kit's res_xhigh_po computes its body resistance from the voltage
+   across it, so ngspice evaluates each strip as an expression with its
+   derivatives at every iteration. With the bodies made linear in a scratch
+   copy of the kit's resistor models, the first 8 us at tt took 250 s of
+   CPU against 453 s, at the same number of time points (18,836 against
+   18,853). The 44 strips (25 in the divider, 17 in the rail's sense
+   string, the calibration source and the rail feed) are about 45% of the
+   whole circuit's CPU.
+
 Generator placement in Magic
    magic::gencell places a device's guard-ring centre line, not its well
    edge, at the box corner, so devices placed by their outer edge had
