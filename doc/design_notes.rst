@@ -709,7 +709,9 @@ Whole-circuit run at its time-out
    at tt barely move: supply power 55.570 uW, ripple 31.14 mV and VOUT mean
    5.0018 V over the earlier window, and the 5 V stress 5.2126 V against
    5.2132 V, the same transfer peak a few transfers earlier. The extremes of
-   start-up are untouched. The time-out is now 100 minutes.
+   start-up are untouched. On the clean-clone CI run of commit 4eafc25 the
+   three runs took 43, 46 and 38 minutes at tt, ss_cold and ff_hot, and the
+   time-out is now 100 minutes.
 
    ngspice lowers trtol from 7 to 1 for the whole circuit once XSPICE
    bridges are present, and every block bench runs at 7. Setting xtrtol=7

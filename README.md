@@ -105,7 +105,7 @@ Wiring is the total extracted capacitance of each cell, from the pump configurat
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Magic, OpenROAD with Yosys and OpenROAD-flow-scripts under FLOW_HOME, Python 3 with NumPy, pytest and matplotlib (`.ci/run` installs the last two into a virtual environment in build/venv when missing), and the sky130A PDK under PDK_ROOT. signoff runs every bench at the typical, slow and fast corners and holds each figure to its limit in signoff/lilheap.limits.toml (signoff/lilheap.toml) and, for the drawn pump core and driver, in signoff/lilheap_pump.limits.toml (signoff/lilheap_pump.toml). The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, which is the state of this revision. On the two clean-clone runs of commit 561c9f0, `.ci/run` took 87 minutes on 8 cores and 357 and 429 core-minutes of CPU (user and system time, from /usr/bin/time; the second on a busier host), well over the 150 core-minutes that CI aims at, so a 2-core machine would need about three hours, over the 120-minute limit (signoff/pending, ci_cost). The three whole-circuit runs are the longest: 59, 73 and 46 minutes at tt, ss_cold and ff_hot on the first of those runs, while on the second tt and ss_cold passed the 75-minute time-out of that revision. They now end 42 us after EN instead of 56, which drops the last fifth of their time points (of 171,798 at tt), and their time-out is 100 minutes. The kit's res_xhigh_po model, whose voltage coefficient ngspice evaluates as an expression at every iteration, takes about 45% of that CPU through the 44 strips of the divider, the rail's sense string and the calibration source, and trtol at ngspice's default of 7 would halve the time points but reads the output switch's gate undershoot short (design notes, Whole-circuit run at its time-out). The comparator's trim scan takes its decisions in one running transient, paused in each reset half to set the next input and trim code (654 decisions at tt, about 17 minutes alone, against 1008 separate transients before). ngspice's KLU solver gave no gain on this circuit (196 s against 203 s for the first 8 us at tt), because the time goes into device evaluation.
+The project needs `signoff`, the sign-off tool installed on this machine, together with ngspice 45, Verilator, Icarus Verilog, Magic, OpenROAD with Yosys and OpenROAD-flow-scripts under FLOW_HOME, Python 3 with NumPy, pytest and matplotlib (`.ci/run` installs the last two into a virtual environment in build/venv when missing), and the sky130A PDK under PDK_ROOT. signoff runs every bench at the typical, slow and fast corners and holds each figure to its limit in signoff/lilheap.limits.toml (signoff/lilheap.toml) and, for the drawn pump core and driver, in signoff/lilheap_pump.limits.toml (signoff/lilheap_pump.toml). The last line of its report is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason, which is the state of this revision. On the clean-clone run of commit 4eafc25, `.ci/run` took 55 minutes on 8 cores and 281 core-minutes of CPU (user and system time, from /usr/bin/time), about 1.9 times the 150 core-minutes that CI aims at, so a 2-core machine would need about 140 minutes, over the 120-minute limit (signoff/pending, ci_cost). The three whole-circuit runs are the longest, 43, 46 and 38 minutes at tt, ss_cold and ff_hot with the rest of CI beside them. They end 42 us after EN. Run to 58 us, they took 59, 73 and 46 minutes on the clean-clone run of commit 561c9f0 (87 minutes and 357 core-minutes in all), and on a second clone on a busier host tt and ss_cold passed the 75-minute time-out of that revision, which is now 100 minutes. The kit's res_xhigh_po model, whose voltage coefficient ngspice evaluates as an expression at every iteration, takes about 45% of their CPU through its 44 strips (the divider, the rail's feed and sense string, and the calibration source), and trtol at ngspice's default of 7 would halve the time points but reads the output switch's gate undershoot short (design notes, Whole-circuit run at its time-out). The comparator's trim scan takes its decisions in one running transient, paused in each reset half to set the next input and trim code (654 decisions at tt, about 17 minutes alone, against 1008 separate transients before). ngspice's KLU solver gave no gain on this circuit (196 s against 203 s for the first 8 us at tt), because the time goes into device evaluation.
 
 ## Running
 
