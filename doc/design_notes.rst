@@ -704,8 +704,10 @@ Whole-circuit run at its time-out
    regulation after it. It now ends 42 us after EN, which still leaves the
    15 us window behind a READY 27 us after EN (the latest seen is 23.15 us,
    at ss, 1.62 V, -20 C with the passives low). The cut is the last 19.8%
-   of the 171,798 time points of the 58 us run at tt (signoff sim on this
-   tree, 64 minutes alone). Read from that record cut at 44 us, the figures
+   of the 171,798 time points of the 58 us run at tt (signoff sim on the
+   tree of commit 561c9f0, 64 minutes alone, with the pump, driver, rail,
+   clock input and reservoir extracted and the other blocks schematic).
+   Read from that record cut at 44 us, the figures
    at tt barely move: supply power 55.570 uW, ripple 31.14 mV and VOUT mean
    5.0018 V over the earlier window, and the 5 V stress 5.2126 V against
    5.2132 V, the same transfer peak a few transfers earlier. The extremes of
@@ -714,7 +716,8 @@ Whole-circuit run at its time-out
    time-out is now 100 minutes.
 
    ngspice lowers trtol from 7 to 1 for the whole circuit once XSPICE
-   bridges are present, and every block bench runs at 7. Setting xtrtol=7
+   bridges are present, and every block bench runs at 7. The trials below
+   ran at tt on the same tree and extraction. Setting xtrtol=7
    halved the time points (9,906 against 18,853 over the first 8 us at tt)
    and the 44 us run at tt took 25.5 minutes, but the output switch's gate
    undershoot at each transfer was then stepped at 0.15 ns instead of
